@@ -14,12 +14,13 @@ iload sink 0 {iload}
 
 .tran 100p 4.4u 0 1n
 .save v(vout)
+.include core_save.spice
 
 .control
 run
 let vout = v(vout)
 set wr_singlescale
 set wr_vecnames
-wrdata psrr.dat vout
+wrdata psrr.dat all
 .endc
 .end

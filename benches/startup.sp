@@ -18,26 +18,18 @@ rsupply supply vin 1
 iload sink 0 pwl(0 0 20n 0 40n {iload})
 
 .tran 100p 3.5u 0 1n
-.save v(vout) v(vin) v(xdut.fire) v(xdut.xcore.gsa1) v(xdut.xcore.gsb) v(xdut.xcore.c1t) v(xdut.xcore.c1b)
-+ v(xdut.xcore.c2t) v(xdut.xcore.c2b) v(xdut.xcore.c3t) v(xdut.xcore.c3b) v(xdut.pha) v(xdut.phb)
+.save v(vout) v(vin) v(xdut.fire)
+.include core_save.spice
 
 .control
 run
 let vout = v(vout)
 let vin = v(vin)
 let fire = v(xdut.fire)
-let gsa1 = v(xdut.xcore.gsa1)
-let gsb = v(xdut.xcore.gsb)
-let c1t = v(xdut.xcore.c1t)
-let c1b = v(xdut.xcore.c1b)
-let c2t = v(xdut.xcore.c2t)
-let c2b = v(xdut.xcore.c2b)
-let c3t = v(xdut.xcore.c3t)
-let c3b = v(xdut.xcore.c3b)
 let pha = v(xdut.pha)
 let phb = v(xdut.phb)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vout vin fire gsa1 gsb c1t c1b c2t c2b c3t c3b pha phb
+wrdata startup.dat all
 .endc
 .end

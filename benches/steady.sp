@@ -14,6 +14,7 @@ iload sink 0 {iload}
 
 .tran 100p 3u 0 1n
 .save v(vout) v(vin) i(vsupply) i(vsense) v(xdut.fire)
+.include core_save.spice
 
 .control
 run
@@ -24,6 +25,6 @@ let vin = v(vin)
 let fire = v(xdut.fire)
 set wr_singlescale
 set wr_vecnames
-wrdata steady.dat vout vin iin iload fire
+wrdata steady.dat all
 .endc
 .end

@@ -7,9 +7,12 @@ start of a later one, so that the charge on the output capacitance is the same a
 import argparse
 import dataclasses
 import math
+import pathlib
 import sys
 
 import numpy as np
+
+from pigrail import stress
 
 PERIOD = 20e-9
 GAP = 10
@@ -191,19 +194,34 @@ def no_load_current(columns, vdd, settle):
     return 1e6 * (static + charge * rate), 1 / rate
 
 
-# bootstrapped switches: gate and the two channel terminals
-BOOTSTRAPPED = {"sa1": ("gsa1", "c1t", "vout"), "sb2": ("gsb", "c1b", "vout"), "sb5": ("gsb", "c3b", "vout")}
 FLYING = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b")
-
-
-def oxide_max(columns):
-    """Largest gate-source or gate-drain voltage of any bootstrapped switch, either sign."""
-    return max(float(np.max(np.abs(columns[gate] - columns[other]))) for gate, *ends in BOOTSTRAPPED.values() for other in ends)
 
 
 def rail_excursion(columns):
     """How far any flying-capacitor node goes below VSS or above VIN."""
     return max(max(float(-columns[node].min()), float(columns[node].max() - columns["vin"].max())) for node in FLYING)
+
+
+def core_columns(columns):
+    """The flying-capacitor nodes and FIRE of a run that saved the core's nodes, under their short names."""
+    found = dict(columns)
+    for node in FLYING:
+        found[node] = stress.voltage(columns, node)
+    if "fire" not in found:
+        found["fire"] = stress.voltage(columns, "xdut.fire") if "xdut.fire" in columns else None
+    if found["fire"] is None:
+        raise MeasureError("the run saved no FIRE")
+    return found
+
+
+def device_stress(columns, netlist):
+    """(figures, description) of the largest voltage across any MOS of the core."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error.strerror}") from None
+    worst = stress.worst(columns, stress.devices(text))
+    return [("stress_max_v", worst.volts)], f"worst stress {worst.volts:.3f} V, {worst.pair} of {worst.device} at {worst.time * 1e6:.4f} us"
 
 
 def _print(pairs):
@@ -213,37 +231,48 @@ def _print(pairs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pigrail.measure")
-    parser.add_argument("kind", choices=["steady", "startup", "psrr", "loadstep", "noload"])
+    parser.add_argument("kind", choices=["steady", "startup", "restart", "psrr", "loadstep", "noload"])
     parser.add_argument("data")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--settle", type=float, default=0.0)
     parser.add_argument("--step", type=float)
+    parser.add_argument("--stress", metavar="NETLIST", help="the core's schematic, for the stress of every MOS")
     args = parser.parse_args(argv)
+    if args.kind in ("startup", "restart") and not args.stress:
+        raise MeasureError(f"{args.kind} needs --stress")
+    figures, notes = [], []
     if args.kind == "steady":
-        found = steady(load(args.data, ["vout", "vin", "iin", "iload", "fire"]), args.vdd, args.settle)
-        _print(dataclasses.asdict(found).items())
-    elif args.kind == "startup":
-        columns = load(args.data, ["vout", "vin", "fire", "gsa1", "gsb", *FLYING])
+        columns = load(args.data, ["vout", "vin", "iin", "iload", "fire"])
+        figures += dataclasses.asdict(steady(columns, args.vdd, args.settle)).items()
+    elif args.kind in ("startup", "restart"):
+        columns = core_columns(load(args.data, ["vout", "vin"]))
         vout = settled_mean(columns, args.vdd, args.settle)
-        _print([("vout_mean_v", vout), ("settle_us", 1e6 * settle_time(columns, vout, 0.03)),
-                ("oxide_max_v", oxide_max(columns)), ("rail_excursion_v", rail_excursion(columns))])
+        figures += [("vout_mean_v", vout), ("settle_us", 1e6 * settle_time(columns, vout, 0.03)),
+                    ("rail_excursion_v", rail_excursion(columns))]
     elif args.kind == "psrr":
         columns = load(args.data, ["vout"])
-        _print([("out_1mhz_mv", 1e3 * tone(columns["time"], columns["vout"], 1e6, args.settle, 4))])
+        figures += [("out_1mhz_mv", 1e3 * tone(columns["time"], columns["vout"], 1e6, args.settle, 4))]
     elif args.kind == "loadstep":
         if args.step is None:
             raise MeasureError("loadstep needs --step")
         value, before = droop(load(args.data, ["vout", "fire"]), args.vdd, args.step, args.settle)
-        _print([("droop_mv", value), ("vout_before_v", before)])
+        figures += [("droop_mv", value), ("vout_before_v", before)]
     else:
         current, interval = no_load_current(load(args.data, ["vout", "iin", "fire"]), args.vdd, args.settle)
-        _print([("iin_ua", current), ("burst_interval_us", 1e6 * interval)])
+        figures += [("iin_ua", current), ("burst_interval_us", 1e6 * interval)]
+    if args.stress:
+        found, note = device_stress(columns, args.stress)
+        figures += found
+        notes.append(note)
+    _print(figures)
+    for note in notes:
+        print(note)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except MeasureError as error:
+    except (MeasureError, stress.StressError) as error:
         print(f"measure: {error}", file=sys.stderr)
         sys.exit(1)

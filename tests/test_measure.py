@@ -129,16 +129,6 @@ def test_no_load_current_from_burst_rate():
     assert current == pytest.approx(16.0, rel=0.01)
 
 
-def test_oxide_worst_in_both_orders():
-    time = np.array([0.0, 1e-9, 2e-9])
-    base = {name: np.zeros(3) for name in measure.FLYING}
-    base |= {"time": time, "vout": np.full(3, 0.9), "vin": np.full(3, 1.8)}
-    first = base | {"gsa1": np.array([0.9, 2.8, 0.9]), "c1t": np.full(3, 0.9), "gsb": np.array([0.0, 1.0, 0.0])}
-    second = base | {"gsa1": np.array([0.9, 1.0, 0.9]), "c1t": np.full(3, 0.9), "gsb": np.array([0.0, 2.2, 0.0])}
-    assert measure.oxide_max(first) == pytest.approx(1.9)
-    assert measure.oxide_max(second) == pytest.approx(2.2)
-
-
 def test_rail_excursion():
     time = np.array([0.0, 1e-9])
     columns = {name: np.array([0.5, 0.5]) for name in measure.FLYING} | {"time": time, "vin": np.full(2, 1.8)}
