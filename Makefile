@@ -27,16 +27,19 @@ build/ctrl/pigrail_ctrl.json: rtl/pigrail_ctrl.sv scripts/synth_ctrl.tcl
 build/ctrl/pigrail_ctrl.spice: build/ctrl/pigrail_ctrl.json pigrail/netlist.py build/deps.stamp
 	$(PYTHON) -m pigrail.netlist $< $@
 
-# switch and phase benches at the slow corner feed the sizing
+# switch and phase benches at slow_hot feed the sizing. R_OUT is the root-sum target at 1.7 V:
+# the stage bench reads about 6 % above it and loses overdrive at the 1.65 V trough of the
+# supply-rejection sine, where it must stay under 150 ohm
+R_OUT := 133
 sizing: build/sizing/sizes.txt
 
-build/sizing/sizes.txt: benches/switch_ron.sp benches/phase.sp spice/pigrail_phase.spice pigrail/sizing.py build/deps.stamp
+build/sizing/sizes.txt: benches/switch_ron.sp benches/phase.sp spice/pigrail_phase.spice pigrail/sizing.py build/deps.stamp Makefile
 	mkdir -p build/sizing
-	$(SIGNOFF) sim $(CONFIG) ron --corner slow > build/sizing/ron.txt
-	cp $(SIM).ron/spec/ron/slow/run.log build/sizing/ron_slow.log
-	$(SIGNOFF) sim $(CONFIG) phase --corner slow > build/sizing/phase.txt
-	cp $(SIM).phase/spec/phase/slow/run.log build/sizing/phase_slow.log
-	$(PYTHON) -m pigrail.sizing build/sizing/ron_slow.log --phase-log build/sizing/phase_slow.log > $@.tmp
+	$(SIGNOFF) sim $(CONFIG) ron --corner slow_hot > build/sizing/ron.txt
+	cp $(SIM).ron/spec/ron/slow_hot/run.log build/sizing/ron_slow_hot.log
+	$(SIGNOFF) sim $(CONFIG) phase --corner slow_hot > build/sizing/phase.txt
+	cp $(SIM).phase/spec/phase/slow_hot/run.log build/sizing/phase_slow_hot.log
+	$(PYTHON) -m pigrail.sizing build/sizing/ron_slow_hot.log --phase-log build/sizing/phase_slow_hot.log --r-out $(R_OUT) > $@.tmp
 	mv $@.tmp $@
 	cat $@
 
