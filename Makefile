@@ -7,7 +7,10 @@ SIM := build/signoff/pigrail.sim
 
 export TMPDIR := /tmp
 
-.PHONY: all startup deps ctrl sizing test signoff clean
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/layout/pigrail_core.gds
+
+.PHONY: all startup deps ctrl sizing test signoff layout layout-png layout-check clean
 
 all: startup
 
@@ -50,6 +53,22 @@ startup: ctrl build/deps.stamp
 
 test: ctrl sizing build/deps.stamp
 	$(PYTHON) -m pytest -q tests
+
+# drawn core: the klayout.db script reads every size from the netlist. Its checks
+# (layout/pigrail_core.toml) are not part of make signoff until the extracted core meets its row
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/pigrail_core.py spice/pigrail_core.spice
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/pigrail_core.py spice/pigrail_core.spice $@
+
+layout-png: doc/layout_core.png
+
+doc/layout_core.png: $(CORE_GDS) layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@ 900
+
+layout-check: ctrl layout
+	$(SIGNOFF) run layout/pigrail_core.toml
 
 signoff: ctrl build/deps.stamp
 	set -e; for config in signoff/*.toml; do \

@@ -3,6 +3,7 @@ pigrail input current with no load
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pigrail.spice
 .include pigrail_bench.spice
+xdut vin vout 0 clk vref en rst_n trim0 trim1 trim2 trim3 pigrail
 .param vdd=1.8
 .param code=8
 

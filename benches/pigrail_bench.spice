@@ -1,7 +1,5 @@
-* pigrail testbench: device under test, clock, reference, controls and load
+* pigrail testbench: clock, reference, controls and load of the device under test
 * the deck gives vin (the supply pin, fed through 1 ohm), vdd, iload and code
-
-xdut vin vout 0 clk vref en rst_n trim0 trim1 trim2 trim3 pigrail
 
 * clock, 50 MHz through 50 ohm with 200 ps edges
 vclock clocksrc 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)

@@ -3,6 +3,7 @@ pigrail supply rejection: 50 mV at 1 MHz on the input, 0.5 mA
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pigrail.spice
 .include pigrail_bench.spice
+xdut vin vout 0 clk vref en rst_n trim0 trim1 trim2 trim3 pigrail
 .include pigrail_ic.spice
 .param vdd=1.8
 .param code=8

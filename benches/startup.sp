@@ -3,6 +3,7 @@ pigrail cold start at 0.5 mA, code 8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pigrail.spice
 .include pigrail_bench.spice
+xdut vin vout 0 clk vref en rst_n trim0 trim1 trim2 trim3 pigrail
 .param vdd=1.8
 .param code=8
 .param iload=0.5m

@@ -86,3 +86,53 @@ test or run that covers it.
      - A part passes only if the confirming reading lies within half a step plus 1 mV of
        reading uncertainty (5 mV) of the aim.
      - trim tests (reversed step, clipped code, missing reading)
+   * - R9. Fast corner, 0.5 mA: EN low for 3.3 us empties VOUT, and the controller pulses at
+       once from the empty output when EN returns (2.41 V on the bootstrapped gates).
+     - serious
+     - Open. EN low and an output collapse are to return pigrail_ctrl to its precharge state.
+     - restart and collapse benches, not built yet (listed as pending)
+   * - R10. Every fired pulse: the bootstrap driver's set device and set follower have their
+       gates on a VSS to VIN signal while their other terminals ride on the top plate.
+     - serious
+     - Open. The stress figure now covers every MOS of pigrail_core and shows 2.6 V on the
+       shared bootstrap's set follower.
+     - stress_max_v on the startup, steady and psrr benches (rows stress_startup,
+       stress_steady, stress_psrr, listed as pending)
+   * - R11. SA1's bottom-plate pull-up and pull-down conduct together for 0.4 to 0.7 ns.
+     - minor
+     - Open.
+     - losses bench (pigrail_core's power beyond its ideal loss)
+   * - R12. Cold start at ff, 1.9 V, -20 C put 1.964 V on a switch gate.
+     - serious
+     - Open, with R10.
+     - rows stress_startup and rail_excursion at -20 and 85 C at every corner
+   * - R13. ss, 85 C: 217 ohm, 61.6 % efficiency and 5.33 mV at 1 MHz.
+     - serious
+     - The stage is sized at slow_hot for 133 ohm in the root sum, which the stage bench reads as
+       149 ohm at 1.65 V. The output decap is 1.2 nF. Efficiency at slow_hot and 1.8 V is
+       63.8 % and the 1 MHz output 1.02 mV (schematic).
+     - every row at slow_hot, row stage_impedance, losses bench
+   * - R14. tt sample 2: one code moved the 0.2 mA reading by 10 mV and the confirmation failed.
+     - serious
+     - The tester's readings were taken before the rail settled from the initial state, whose
+       flying-capacitor charge is that of 0.5 mA (16 mV of rise over 1.2 us at 0.2 mA). The
+       reading now waits 1.4 us and accepts 1 mV between the halves of its window.
+     - row trim_pass at every sample and corner
+   * - R15. Decap under the array raises the bottom plates' parasitic to 1.6 % of C_tot.
+     - serious
+     - The layout script places the decap beside the array, never under it.
+     - layout/pigrail_core.py; the extracted steady bench is not run yet (listed as pending)
+   * - R16. A bootstrap charged to VIN reaches 1.95 V at the psrr bench's crest.
+     - serious
+     - Open, with R10.
+     - row stress_psrr
+   * - R17. A 150 ohm root-sum target measures about 163 ohm.
+     - minor
+     - The target is the stage bench's own figure. A root-sum aim of 137 ohm read 154 ohm and
+       133 ohm reads 149 ohm.
+     - rout bench at slow_hot with VIN at 1.65 V (rows stage_impedance and
+       stage_impedance_target)
+   * - R18. An ideal sink drives VOUT below VSS once the precharge alone carries it.
+     - minor
+     - Open, with R9. The restart bench's loads are to be resistive.
+     - restart bench, not built yet

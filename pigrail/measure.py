@@ -194,6 +194,34 @@ def no_load_current(columns, vdd, settle):
     return 1e6 * (static + charge * rate), 1 / rate
 
 
+BLOCKS = ("core", "phase", "comp", "ctrl")
+RATIO = 0.6
+
+
+def losses(columns, vdd, settle):
+    """Power of each block over whole burst periods, in uW, with the stage's own split.
+
+    The core's input power is the output power, the divider's, the ideal loss of a 3:5 stage,
+    (0.6 VIN - VOUT) times its output current, and what remains: drivers, bootstraps and plates.
+    """
+    time = columns["time"]
+    window = burst_window(columns, vdd, settle)[2]
+    vin = mean(time, columns["vin"], window)
+    power = {name: mean(time, columns["vin"] * columns["i" + name], window) for name in BLOCKS}
+    load = mean(time, columns["vout"] * columns["iload"], window)
+    divider = mean(time, columns["vout"] * columns["idivider"], window)
+    if min(*power.values(), load, divider) <= 0:
+        raise MeasureError("a block's power is not positive: an ammeter is measured with the wrong sign")
+    vout = mean(time, columns["vout"], window)
+    current = (load + divider) / vout
+    ideal = (RATIO * vin - vout) * current
+    found = [(f"p_{name}_uw", 1e6 * value) for name, value in power.items()]
+    found += [("p_divider_uw", 1e6 * divider), ("p_load_uw", 1e6 * load), ("p_ideal_loss_uw", 1e6 * ideal),
+              ("p_core_overhead_uw", 1e6 * (power["core"] - load - divider - ideal)),
+              ("efficiency_pct", 100 * load / sum(power.values()))]
+    return found
+
+
 FLYING = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b")
 
 
@@ -231,7 +259,7 @@ def _print(pairs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pigrail.measure")
-    parser.add_argument("kind", choices=["steady", "startup", "restart", "psrr", "loadstep", "noload"])
+    parser.add_argument("kind", choices=["steady", "startup", "restart", "psrr", "loadstep", "noload", "losses"])
     parser.add_argument("data")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--settle", type=float, default=0.0)
@@ -249,6 +277,9 @@ def main(argv=None):
         vout = settled_mean(columns, args.vdd, args.settle)
         figures += [("vout_mean_v", vout), ("settle_us", 1e6 * settle_time(columns, vout, 0.03)),
                     ("rail_excursion_v", rail_excursion(columns))]
+    elif args.kind == "losses":
+        columns = load(args.data, ["vout", "vin", "fire", "iload", "idivider", *(f"i{name}" for name in BLOCKS)])
+        figures += losses(columns, args.vdd, args.settle)
     elif args.kind == "psrr":
         columns = load(args.data, ["vout"])
         figures += [("out_1mhz_mv", 1e3 * tone(columns["time"], columns["vout"], 1e6, args.settle, 4))]

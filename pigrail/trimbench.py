@@ -33,7 +33,7 @@ STEP = "100p"
 MAX_STEP = "1n"
 CHUNK = 50e-9
 PERIODS = 2
-DRIFT = 2e-3
+DRIFT = 1e-3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,9 +43,10 @@ class Plan:
     longest: float
 
 
-# settling before a window may start; the comparator's reference input and FB sit about 112 kohm
-# behind 1 pF each, and at 0.05 mA a burst period is about 0.7 us
-PLANS = {LIGHT_MA: Plan(1.5e-6, 0.0, 4.5e-6), trim.LOAD_MA: Plan(0.5e-6, 0.3e-6, 2.0e-6), HEAVY_MA: Plan(0.4e-6, 0.3e-6, 1.5e-6)}
+# settling before a window may start. Every reading starts from the flying-capacitor state of
+# 0.5 mA, and at 0.2 mA the mean rose by 16 mV over the first 1.2 us at tt (burst periods of
+# 160 ns); at 0.05 mA a burst period is about 0.6 us
+PLANS = {LIGHT_MA: Plan(1.5e-6, 0.0, 4.5e-6), trim.LOAD_MA: Plan(1.4e-6, 0.5e-6, 3.5e-6), HEAVY_MA: Plan(0.7e-6, 0.3e-6, 2.0e-6)}
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|"
@@ -111,6 +112,7 @@ def deck(header, netlist, root=ROOT):
              f'.include "{header}"',
              f'.include "{netlist}"',
              *(f'.include "{root / name}"' for name in INCLUDES),
+             "xdut vin vout 0 clk vref en rst_n trim0 trim1 trim2 trim3 pigrail",
              f".param code={CENTER_CODE}",
              f".param iload={trim.LOAD_MA}m",
              "",

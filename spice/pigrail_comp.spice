@@ -14,7 +14,8 @@ xckn ckb CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.5
 xtail tail ckb VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair straight on the gates, so that the kick onto FB returns at reset and leaves no
-* mean current in the divider; 4 x 0.3 um for about 4.5 mV of offset sigma, which the trim removes
+* mean current in the divider; 4 x 0.3 um gives 7.5 mV of offset sigma (offset bench, 16 samples at
+* tt), which the trim removes
 xinp dp INP tail VIN sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn dn inng tail VIN sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

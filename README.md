@@ -14,38 +14,47 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-Every figure below comes from the sign-off run of this version (`signoff run signoff/pigrail.toml`, recorded in build/signoff/pigrail/spec/table.md) on the schematic, with estimated wire loads, since the core is not drawn yet. The worst value over the run's corners is given, with the corner where it fell. The trim rows hold four mismatch samples at each corner. No figure here comes from the model, which is not built yet.
+The stage was resized in this version at slow_hot (ss, 1.7 V, 85 C), the corner added for the switches' worst resistance, so the figures of the first sign-off run no longer apply. The figures below come from single-bench runs of this version on the schematic with estimated wire loads (`signoff sim signoff/pigrail.toml BENCH --corner CORNER`, each named by its bench and corner). The sign-off run of this version (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure here comes from the model, which is not built yet, or from the extracted layout, which is not yet in the benches.
 
-| row | limit | worst | where | source |
+| row | limit | figure | run | source |
 |---|---|---|---|---|
-| mean output after a cold start, 0.5 mA, code 8, typical (regulates_typical) | 0.85 to 0.95 V | 0.9005 V | tt | schematic |
-| the same at every corner (regulates) | 0.85 to 0.95 V | 0.9034 V (0.8974 V at slow) | fast | schematic |
-| mean output minus 0.900 V after the 27 C trim, 0.05 mA | +-15 mV | +14.0 mV | fast, sample 2 | schematic |
-| the same at 0.5 mA | +-15 mV | -11.4 mV | slow, sample 4 | schematic |
-| untrimmed spread at code 8, 0.2 mA, 27 C (reported) | none | -5.6 to +4.2 mV | 12 samples | schematic |
-| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.4 % (64.4 % at tt) | slow | schematic |
-| efficiency, stretch, extracted | at least 72 % | 64.4 %, missed and on the schematic only | tt | schematic |
-| output ripple at 0.5 mA | at most 40 mV | 21.8 mV | fast | schematic |
-| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.47 mV | fast | schematic |
-| droop for a 0.05 to 0.5 mA step, 5 ns edge | at most 50 mV | 12.5 mV | fast | schematic |
-| input current with no load | at most 30 uA | 21.6 uA | tt | schematic |
-| longest burst at 0.5 mA (one_pulse_bursts, project row) | at most 1 | 1 | tt, fast | schematic |
-| worst bootstrapped gate stress, cold start (oxide_stress, project row) | at most 1.95 V | 1.939 V | fast | schematic |
-| furthest flying-capacitor node beyond a rail, cold start (rail_excursion, project row) | at most 0.3 V | 0.209 V | fast | schematic, startup bench of `signoff sim` runs of this version |
-| largest PHA or PHB in a skipped cycle after a fired one (skipped_cycle_runt, project row) | at most 0.2 V | 0.57 mV | fast | schematic, phase bench of `signoff sim` runs of this version |
-| stage output impedance, firing every cycle at 0.5 mA (stage_impedance, project stretch row) | 180 ohm, reported | 189 ohm, missed | slow | schematic, rout bench of `signoff sim` runs of this version |
-| model against transistors, model trim yield | +-8 mV, 99 % | not measured (no model yet) | | |
-| logic bench, reset test, flow slack and routing | 0 failures, 0 ns | not measured (not built yet) | | |
+| regulates_typical, regulates (mean output after a cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9005 V (0.9018 V at -20 C, 0.9009 V at 85 C) | startup, tt, before the drivers were scaled | schematic |
+| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.8 % | steady and losses, slow_hot at 1.8 V | schematic |
+| ripple at 0.5 mA | at most 40 mV | 12.5 mV (18.8 mV at 1.8 V) | steady, slow_hot | schematic |
+| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.02 mV (5.33 mV before the resizing) | psrr, slow_hot | schematic |
+| trimmed error at 0.05 mA, 4 samples | +-15 mV | -2.3 to +4.5 mV | trim, tt | schematic |
+| trimmed error at 0.5 mA, 4 samples | +-15 mV | -7.2 to -2.1 mV | trim, tt | schematic |
+| untrimmed spread at code 8, 0.2 mA (reported) | none | -4.3 to +12.4 mV | trim, tt, 4 samples | schematic |
+| trim_pass (project row, every sample) | 1 | 1 in 4 of 4 samples | trim, tt | schematic |
+| stage_impedance (project row) at 1.65 V | at most 180 ohm | 149 ohm | rout, slow_hot at 1.65 V | schematic |
+| stress_startup, stress_steady, stress_psrr (project rows, every MOS of the core) | at most 1.95 V | 2.61 V, 2.48 V, 2.43 V, open | startup tt; steady and psrr slow_hot | schematic |
+| rail_excursion (project row) | at most 0.3 V | 0.167 V | startup, tt at -20, 27 and 85 C | schematic |
+| comp_offset_sigma (project row, reported) | none | 7.5 mV, mean -1.9 mV | offset, tt, 16 samples | schematic |
+| efficiency, stretch, extracted | at least 72 % | 63.8 %, missed, schematic only | steady, slow_hot | schematic |
 
-The sign-off run ends SIGNOFF OPEN: every row that is built is met, and the rows and parts not built yet stand in `signoff/pending`.
+The stress figure now covers every MOS of pigrail_core, gate to source, gate to drain and drain to source. It shows that the set follower of the shared SB2 and SB5 bootstrap sees 2.6 V from gate to source on every fired pulse, which the earlier figure over the three switches' gates did not reach. The repair of the bootstrap drivers is open in `signoff/pending`.
+
+The losses bench (`benches/losses.sp`) wires the five blocks as `spice/pigrail.spice` does, with each supply through its own ammeter. At slow_hot and 1.8 V (schematic) it gives the table below, whose efficiency equals the steady bench's figure.
+
+| block | input power at 0.5 mA |
+|---|---|
+| pigrail_core, of which 450.8 uW reaches the load, 1.6 uW the divider and 89.4 uW is the ideal loss of a 3:5 stage | 657.6 uW |
+| pigrail_core beyond its ideal loss (drivers, bootstraps, bottom plates) | 115.8 uW |
+| pigrail_phase | 38.5 uW |
+| pigrail_comp | 6.5 uW |
+| pigrail_ctrl | 3.6 uW |
+
+The drawn core (`make layout`, `make layout-check`) is checked on the netlist before the resizing: Magic and the kit's KLayout deck report no DRC error, netgen matches 76 devices, and the planted layout fault is caught by LVS. Its own row reads 275 ohm at slow_hot on the extraction against 180 ohm, so it is not yet in the whole-circuit benches. The area is 244,250 um2 before the resizing and about 0.42 mm2 after it.
+
+![Layout of pigrail_core](doc/layout_core.png)
 
 ![Cold start at tt](doc/startup_tt.png)
 
-The cold start at typical (schematic, `make`, which wrote `build/startup_tt.png`, copied to `doc/`): the precharge brings VOUT to 0.84 V in about 0.85 us, pulsing then takes it to 0.900 V, and the lower plot shows single-pulse bursts at 0.5 mA.
+The cold start at typical, from the version before the slow_hot resizing (schematic, `make`, which wrote `build/startup_tt.png`, copied to `doc/`): the precharge brings VOUT to 0.84 V in about 0.85 us, pulsing then takes it to 0.900 V, and the lower plot shows single-pulse bursts at 0.5 mA.
 
 ## Sign-off
 
-The project is judged by `signoff`, the group's sign-off command, which this project needs installed beside ngspice, Yosys and the SKY130 PDK. It runs the benches at the typical, slow and fast corners and holds every figure to the specification's rows in `signoff/pigrail.limits.toml` and the project's own rows in `signoff/pigrail.toml`. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which also names every part of the specification not built yet. This version ends SIGNOFF OPEN.
+The project is judged by `signoff`, the group's sign-off command, which this project needs installed beside ngspice, Yosys and the SKY130 PDK. It runs the benches at the typical, slow and fast corners and holds every figure to the specification's rows in `signoff/pigrail.limits.toml` and the project's own rows in `signoff/pigrail.toml`. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which also names every part of the specification not built yet. Every row that is built is met or stands in `signoff/pending`, so this version ends SIGNOFF OPEN.
 
 ## Use
 
@@ -62,23 +71,23 @@ Two commands do all the set-up (Python packages from `requirements.txt`, the syn
 
 ### Power stage and sizing
 
-In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from X to VOUT. In phase B, C1 sits between VIN and VOUT, and C2 and C3 are in series between VIN and VOUT. `pigrail/sizing.py` finds the charge multipliers from the charge balance of each phase (a_c = 0.4, 0.2, 0.2 and a_r = 0.4 for SA1, SB1, SB2, 0.2 for the rest), sets the slow limit R_SSL = (sum |a_c|)^2 / (C_tot f) and the fast limit R_FSL = sum R_i a_r,i^2 / D_i each to R_out / sqrt(2) with R_out = 180 ohm at 1.7 V, the slow corner and 50 MHz, and turns each R_i into a width with the resistance per micron that the switch bench (`benches/switch_ron.sp`) measures at the slow corner at that switch's own source voltage, body and drive. The duties come from the phase bench at the same corner. `make sizing` reruns both benches and the script, and a test holds the netlist to its output.
+In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from X to VOUT. In phase B, C1 sits between VIN and VOUT, and C2 and C3 are in series between VIN and VOUT. `pigrail/sizing.py` finds the charge multipliers from the charge balance of each phase (a_c = 0.4, 0.2, 0.2 and a_r = 0.4 for SA1, SB1, SB2, 0.2 for the rest), sets the slow limit R_SSL = (sum |a_c|)^2 / (C_tot f) and the fast limit R_FSL = sum R_i a_r,i^2 / D_i each to R_out / sqrt(2), and turns each R_i into a width with the resistance per micron that the switch bench (`benches/switch_ron.sp`) measures at that switch's own source voltage, body and drive. Both benches run at slow_hot, where the switches' resistance is highest. R_out is 133 ohm at 1.7 V and 50 MHz, chosen so that the stage bench reads under 150 ohm at slow_hot with the input at the 1.65 V trough of the supply-rejection sine, where 0.5 mA allows at most 180 ohm. `make sizing` reruns both benches and the script, and a test holds the netlist to its output.
 
 | item | value |
 |---|---|
-| duty of phase A, phase B (slow corner) | 0.362, 0.449 |
-| C1, C2, C3 | 32, 16, 16 units of 30 x 30 um cap_mim_m3_1, 51.5, 25.7, 25.7 pF at the low-capacitance corner |
-| SA1, SB2 (nfet, bootstrapped) | 22.54 um each, 49.4 ohm |
-| SB5 (nfet, bootstrapped) | 11.27 um, 98.9 ohm |
-| SA2, SA3 (nfet, VOUT to VIN drive) | 11.33 um each, 98.9 ohm |
-| SA4, SA5 (nfet) | 7.66 um each, 98.9 ohm |
-| SB1 (pfet) | 76.93 um, 49.4 ohm |
-| SB3, SB4 (pfet) | 38.46 um, 72.80 um, 98.9 ohm |
-| R_SSL, R_FSL, R_out | 124.4, 127.3, 178.0 ohm |
+| duty of phase A, phase B (slow_hot) | 0.333, 0.453 |
+| C1, C2, C3 | 44, 22, 22 units of 30 x 30 um cap_mim_m3_1, 70.75, 35.37, 35.37 pF at the low-capacitance corner |
+| SA1, SB2 (nfet, bootstrapped) | 41.44 um each, 35.1 ohm |
+| SB5 (nfet, bootstrapped) | 20.72 um, 70.3 ohm |
+| SA2, SA3 (nfet, VOUT to VIN drive) | 20.73 um each, 70.3 ohm |
+| SA4, SA5 (nfet) | 14.47 um each, 70.3 ohm |
+| SB1 (pfet) | 110.06 um, 35.1 ohm |
+| SB3, SB4 (pfet) | 55.03 um, 86.52 um, 70.3 ohm |
+| R_SSL, R_FSL, R_out | 90.5, 94.0, 130.5 ohm |
 
-The figures are the sizing run's (`make sizing`, schematic benches at the slow corner). The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) measures the output impedance against 0.6 VIN on the schematic: 161 ohm at tt, 189 ohm at slow and 150 ohm at fast (`signoff sim signoff/pigrail.toml rout` of this version, reported by the stretch row stage_impedance). The 6 % over the sizing's 178 ohm at slow is the error of R_out = sqrt(R_SSL^2 + R_FSL^2), which reads low where the two limits are balanced. The on-state gate drive of the bootstrapped switches in that bench at the slow corner is 1.48 to 1.54 V, 0.87 to 0.91 of VIN, above the 0.85 that the switch bench assumes.
+The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 149 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (`signoff sim signoff/pigrail.toml rout --corner slow_hot --at vdd=1.65`, schematic), which the project row stage_impedance holds to 180 ohm. A first aim of 137 ohm read 154 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
 
-SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged to VIN while its switch is off, and a small latch and gate buffer between its plates drive the gate, so that no gate sees much more than VIN. SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VIN. The output carries 0.6 nF of nfet_01v8 decap and the input 0.1 nF.
+SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged to VIN while its switch is off, and a small latch and gate buffer between its plates drive the gate, so that no gate sees much more than VIN. SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VIN. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
 ### Control
 
@@ -107,11 +116,11 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ### Trim
 
-`pigrail/trim.py` is the production procedure. At 27 C, 1.8 V and 0.2 mA it reads the mean rail at code 8, sets code = 8 + round((0.900 V - V8) / 8 mV) within 0 to 15, and confirms with one more reading, which must lie within 5 mV of 0.900 V. The trim bench (`pigrail/trimbench.py`) runs it against the simulated circuit and then reads the mean at 0.05 and 0.5 mA at the corner's input and temperature, all in one ngspice session so that the mismatch draw holds.
+`pigrail/trim.py` is the production procedure. At 27 C, 1.8 V and 0.2 mA it reads the mean rail at code 8, sets code = 8 + round((0.900 V - V8) / 8 mV) within 0 to 15, and confirms with one more reading, which must lie within 5 mV of 0.900 V. The trim bench (`pigrail/trimbench.py`) runs it against the simulated circuit and then reads the mean at 0.05 and 0.5 mA at the corner's input and temperature, all in one ngspice session so that the mismatch draw holds. Every reading starts from the flying-capacitor state of 0.5 mA, and at 0.2 mA the mean rose by about 16 mV over the first 1.2 us at tt, so the tester's reading at 0.2 mA waits 1.4 us and averages whole burst periods over at least 0.5 us whose two halves agree within 1 mV. The earlier bench waited 0.5 us and accepted 2 mV, and so read up to about 10 mV low, which is why one code once seemed to move the rail by 10 mV.
 
 ## Cost
 
-The whole-circuit transients start from a near-regulated state (the cold-start bench excepted) and simulate 2 to 4.4 us each. At reltol = 1e-4 one microsecond of the whole circuit costs about 40 s of CPU on this machine (the trim bench's own record, 38 s for 0.9 us and 113 s for 2.9 us at the fast corner). The longest single job is a trim sample, about 5 us of simulation in one ngspice session and 214 s of CPU at the fast corner. The whole sign-off run took 16 min 44 s of wall time and 115 CPU minutes on 8 cores.
+The whole-circuit transients start from a near-regulated state (the cold-start bench excepted) and simulate 2 to 4.4 us each. At reltol = 1e-4 one microsecond of the whole circuit costs about 40 s of CPU on this machine. The longest single job is a trim sample, about 8 us of simulation in one ngspice session and 280 to 365 s of CPU at tt (trim bench records of this version). The sign-off run holds 16 trim samples, the startup bench at both temperature ends of every corner and 16 comparator offset samples; its wall and CPU time are recorded by CI and were not measured in a whole run by hand for this version.
 
 ## Reference
 
