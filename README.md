@@ -19,13 +19,13 @@ The stage was resized in this version at slow_hot (ss, 1.7 V, 85 C), the corner 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
 | regulates_typical, regulates (mean output after a cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9005 V (0.9018 V at -20 C, 0.9009 V at 85 C) | startup, tt, before the drivers were scaled | schematic |
-| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.8 % | steady and losses, slow_hot at 1.8 V | schematic |
+| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.8 % at slow_hot (66.4 % tt, 65.8 % slow, 66.1 % fast) | steady of the clean-clone sign-off run | schematic |
 | ripple at 0.5 mA | at most 40 mV | 12.5 mV (18.8 mV at 1.8 V) | steady, slow_hot | schematic |
-| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.02 mV (5.33 mV before the resizing) | psrr, slow_hot | schematic |
-| trimmed error at 0.05 mA, 4 samples | +-15 mV | -2.3 to +4.5 mV | trim, tt | schematic |
-| trimmed error at 0.5 mA, 4 samples | +-15 mV | -7.2 to -2.1 mV | trim, tt | schematic |
+| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.15 mV worst of four corners (5.33 mV at slow_hot before the resizing) | psrr of the clean-clone sign-off run | schematic |
+| trimmed error at 0.05 mA, 4 samples a corner | +-15 mV | -5.0 to +4.2 mV over 16 samples (-2.3 to +4.5 mV at tt) | trim of the clean-clone sign-off run, tt, slow, slow_hot, fast | schematic |
+| trimmed error at 0.5 mA, 4 samples a corner | +-15 mV | -11.2 to +1.0 mV over 16 samples, worst at slow_hot | trim of the clean-clone sign-off run | schematic |
 | untrimmed spread at code 8, 0.2 mA (reported) | none | -4.3 to +12.4 mV | trim, tt, 4 samples | schematic |
-| trim_pass (project row, every sample) | 1 | 1 in 4 of 4 samples | trim, tt | schematic |
+| trim_pass (project row, every sample) | 1 | 1 in 16 of 16 samples | trim of the clean-clone sign-off run | schematic |
 | stage_impedance (project row) at 1.65 V | at most 180 ohm | 149 ohm | rout, slow_hot at 1.65 V | schematic |
 | stress_startup, stress_steady, stress_psrr (project rows, every MOS of the core) | at most 1.95 V | 2.61 V, 2.48 V, 2.43 V, open | startup tt; steady and psrr slow_hot | schematic |
 | rail_excursion (project row) | at most 0.3 V | 0.167 V | startup, tt at -20, 27 and 85 C | schematic |
@@ -120,7 +120,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ## Cost
 
-The whole-circuit transients start from a near-regulated state (the cold-start bench excepted) and simulate 2 to 4.4 us each. At reltol = 1e-4 one microsecond of the whole circuit costs about 40 s of CPU on this machine. The longest single job is a trim sample, about 8 us of simulation in one ngspice session and 280 to 365 s of CPU at tt (trim bench records of this version). The sign-off run holds 16 trim samples, the startup bench at both temperature ends of every corner and 16 comparator offset samples; its wall and CPU time are recorded by CI and were not measured in a whole run by hand for this version.
+The whole-circuit transients start from a near-regulated state (the cold-start bench excepted) and simulate 2 to 4.4 us each. At reltol = 1e-4 one microsecond of the whole circuit costs about 40 s of CPU on this machine. The longest single job is a trim sample, about 8 us of simulation in one ngspice session and 280 to 365 s of CPU at tt (trim bench records of this version). The sign-off run holds 16 trim samples, the startup bench at both temperature ends of every corner and 16 comparator offset samples; its spec check took 2064 s of wall time on 8 cores in a clean-clone run of .ci/run that shared the machine with other simulations, so the figure is an upper bound, and its CPU time was not recorded.
 
 ## Reference
 
