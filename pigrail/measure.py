@@ -236,9 +236,9 @@ def core_columns(columns):
     for node in FLYING:
         found[node] = stress.voltage(columns, node)
     if "fire" not in found:
-        found["fire"] = stress.voltage(columns, "xdut.fire") if "xdut.fire" in columns else None
-    if found["fire"] is None:
-        raise MeasureError("the run saved no FIRE")
+        if "xdut.fire" not in columns:
+            raise MeasureError("the run saved no FIRE")
+        found["fire"] = columns["xdut.fire"]
     return found
 
 

@@ -18,7 +18,7 @@ The stage was resized in this version at slow_hot (ss, 1.7 V, 85 C), the corner 
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| regulates_typical, regulates (mean output after a cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9005 V (0.9018 V at -20 C, 0.9009 V at 85 C) | startup, tt, before the drivers were scaled | schematic |
+| regulates_typical, regulates (mean output after a cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9035 V at tt, 0.8982 to 0.9068 V over the four corners | startup of the clean-clone sign-off run | schematic |
 | efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.8 % at slow_hot (66.4 % tt, 65.8 % slow, 66.1 % fast) | steady of the clean-clone sign-off run | schematic |
 | ripple at 0.5 mA | at most 40 mV | 12.5 mV (18.8 mV at 1.8 V) | steady, slow_hot | schematic |
 | 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.15 mV worst of four corners (5.33 mV at slow_hot before the resizing) | psrr of the clean-clone sign-off run | schematic |
