@@ -34,6 +34,9 @@ build/ctrl/pigrail_ctrl.spice: build/ctrl/pigrail_ctrl.json pigrail/netlist.py b
 # the stage bench reads about 6 % above it and loses overdrive at the 1.65 V trough of the
 # supply-rejection sine, where it must stay under 150 ohm
 R_OUT := 133
+# SA4 and SA5 at twice their balanced width hold C2 and C3 bottom within about 0.12 V of VSS in
+# phase A, where SA4's and SB4's gates would otherwise exceed the device rating
+GROUND_SCALE := 2
 sizing: build/sizing/sizes.txt
 
 build/sizing/sizes.txt: benches/switch_ron.sp benches/phase.sp spice/pigrail_phase.spice pigrail/sizing.py build/deps.stamp Makefile
@@ -42,7 +45,7 @@ build/sizing/sizes.txt: benches/switch_ron.sp benches/phase.sp spice/pigrail_pha
 	cp $(SIM).ron/spec/ron/slow_hot/run.log build/sizing/ron_slow_hot.log
 	$(SIGNOFF) sim $(CONFIG) phase --corner slow_hot > build/sizing/phase.txt
 	cp $(SIM).phase/spec/phase/slow_hot/run.log build/sizing/phase_slow_hot.log
-	$(PYTHON) -m pigrail.sizing build/sizing/ron_slow_hot.log --phase-log build/sizing/phase_slow_hot.log --r-out $(R_OUT) > $@.tmp
+	$(PYTHON) -m pigrail.sizing build/sizing/ron_slow_hot.log --phase-log build/sizing/phase_slow_hot.log --r-out $(R_OUT) --ground-scale $(GROUND_SCALE) > $@.tmp
 	mv $@.tmp $@
 	cat $@
 

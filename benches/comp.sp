@@ -40,7 +40,7 @@ xfeedtop feedback_source inp 0 sky130_fd_pr__res_high_po w=1.41 l=951.4
 xfeedbottom inp 0 0 sky130_fd_pr__res_high_po w=1.41 l=951.4
 xspeedup inp feedback_source sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-xcomp vin 0 cki inp inn below pigrail_comp
+xcomp vin 0 cki inp inn below below_n pigrail_comp
 xflop ckd below vlogic 0 0 vlogic vlogic sampled sky130_fd_sc_hd__dfrtp_1
 
 .control

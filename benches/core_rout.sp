@@ -2,6 +2,7 @@ pigrail_core output impedance, firing every cycle at 0.5 mA, phases from sources
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pigrail_core.spice
+.include ../spice/pigrail_limit.spice
 .param vdd=1.8
 .param iload=0.5m
 
@@ -16,8 +17,15 @@ vphb phbsrc 0 pulse(0 {vdd} 10.7n 200p 200p 8.6n 20n)
 rphb phbsrc phb 600
 vpre presrc 0 {vdd}
 rpre presrc pre_n 1k
+vlimon limonsrc 0 0
+rlimon limonsrc lim_n 1k
 
-xcore vin vout 0 pha phb pre_n pigrail_core
+xcore vin vout 0 pha phb pre_n lim_n vlim pigrail_core
+
+* below 1.76 V the limiter's comparator reads VLIM low in every cycle and holds its pass device
+* on through LIM_N; its sense divider and the comparator's 1 pF input load VLIM
+xlimfb vlim 0 limfb pigrail_limit
+xlimcin limfb 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * load: 1 nF of MIM beside the current sink
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=550

@@ -11,11 +11,14 @@ pigrail input power of each block at 0.5 mA
 vcore vin vin_core 0
 vphase vin vin_phase 0
 vcomp vin vin_comp 0
+vlimit vin vin_limit 0
 vctrl vin vin_ctrl 0
 vdivider vout vout_divider 0
-xphase vin_phase 0 clk fire cki ckd pha phb pigrail_phase
-xcore vin_core vout 0 pha phb pre_n pigrail_core
-xcomp vin_comp 0 cki fb vref below pigrail_comp
+xphase vin_phase 0 clk fire cki ckd pha phb vlim pigrail_phase
+xcore vin_core vout 0 pha phb pre_n lim_n vlim pigrail_core
+xlimit vin_limit 0 cki limfb vref limit_low lim_n pigrail_comp
+xlimfb vlim 0 limfb pigrail_limit
+xcomp vin_comp 0 cki fb vref below below_n pigrail_comp
 xdivider vout_divider 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 fb
 + pigrail_divider
 xctrl vin_ctrl 0 ckd rst_n en below trim0 trim1 trim2 trim3 fire tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
@@ -25,17 +28,19 @@ cwbelow below 0 5f
 cwfire fire 0 10f
 cwcki cki 0 10f
 cwckd ckd 0 5f
+cwlimfb limfb 0 5f
+cwlimn lim_n 0 5f
 
 * near-regulated start, as in pigrail_ic.spice
 .ic v(vout)=0.9 v(xcore.c1t)={vdd} v(xcore.c1b)={0.52*vdd} v(xcore.c2t)={vdd}
-+ v(xcore.c2b)={0.75*vdd} v(xcore.c3t)={0.75*vdd} v(xcore.c3b)={0.52*vdd}
++ v(xcore.c2b)={0.75*vdd} v(xcore.c3t)={0.75*vdd} v(xcore.c3b)={0.52*vdd} v(vlim)={min(vdd, 1.76)}
 
 vsupply supply 0 {vdd}
 rsupply supply vin 1
 iload sink 0 {iload}
 
 .tran 100p 3u 0 1n
-.save v(vout) v(vin) v(fire) i(vsense) i(vcore) i(vphase) i(vcomp) i(vctrl) i(vdivider)
+.save v(vout) v(vin) v(fire) i(vsense) i(vcore) i(vphase) i(vcomp) i(vlimit) i(vctrl) i(vdivider)
 
 .control
 run
@@ -46,10 +51,11 @@ let iload = i(vsense)
 let icore = i(vcore)
 let iphase = i(vphase)
 let icomp = i(vcomp)
+let ilimit = i(vlimit)
 let ictrl = i(vctrl)
 let idivider = i(vdivider)
 set wr_singlescale
 set wr_vecnames
-wrdata losses.dat vout vin fire iload icore iphase icomp ictrl idivider
+wrdata losses.dat vout vin fire iload icore iphase icomp ilimit ictrl idivider
 .endc
 .end

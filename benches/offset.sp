@@ -28,7 +28,7 @@ xspeedup inp feedback_source sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BELOW into a register's input, as pigrail_ctrl loads it
 xload 0 below 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcomp vin 0 cki inp inn below pigrail_comp
+xcomp vin 0 cki inp inn below below_n pigrail_comp
 
 .control
 save v(vin) v(cki) v(below) v(inp) v(inn)

@@ -7,10 +7,11 @@ pigrail_phase testbench, fire pattern with skips after fired cycles
 
 * supply and clock
 vin vin 0 {vdd}
+vlim vlim 0 {min(vdd, 1.76)}
 vclk clksrc 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 rclk clksrc clk 50
 
-xdut vin 0 clk fire cki ckd pha phb pigrail_phase
+xdut vin 0 clk fire cki ckd pha phb vlim pigrail_phase
 
 * comparator clock load, tail and precharge gates
 xcmpn 0 cki 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -26,11 +27,13 @@ vbelow belowsrc 0 pwl(0 0 21.5n 0 21.7n {vdd} 61.5n {vdd} 61.7n 0 81.5n 0 81.7n 
 rbelow belowsrc below 1k
 xfire ckd below rst_n 0 0 vin vin fire sky130_fd_sc_hd__dfrtp_1
 
-* power stage first inverters
-xlan pal pha 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlap pal pha vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlbn pbl phb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlbp pbl phb vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* power stage first inverters on the limited supply, and on PHB the shared bootstrap's set inputs
+xlan pal pha 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlap pal pha vlim vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlbn pbl phb 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58
+xlbp pbl phb vlim vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlbset 0 phb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlbrst vin phb vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 save cki ckd fire pha phb vin xdut.start

@@ -3,3 +3,4 @@
 .param vstart=0.9
 .ic v(vout)={vstart} v(xdut.xcore.c1t)={vdd} v(xdut.xcore.c1b)={0.52*vdd} v(xdut.xcore.c2t)={vdd}
 + v(xdut.xcore.c2b)={0.75*vdd} v(xdut.xcore.c3t)={0.75*vdd} v(xdut.xcore.c3b)={0.52*vdd}
++ v(xdut.vlim)={min(vdd, 1.76)}

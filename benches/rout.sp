@@ -3,6 +3,7 @@ pigrail stage output impedance, firing every cycle at 0.5 mA
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pigrail_phase.spice
 .include ../spice/pigrail_core.spice
+.include ../spice/pigrail_limit.spice
 .param vdd=1.8
 .param iload=0.5m
 
@@ -15,9 +16,16 @@ rclock clocksrc clk 50
 vcontrol ctlsrc 0 {vdd}
 rfire ctlsrc fire 1k
 rprecharge ctlsrc pre_n 1k
+vlimon limonsrc 0 0
+rlimon limonsrc lim_n 1k
 
-xphase vin 0 clk fire cki ckd pha phb pigrail_phase
-xcore vin vout 0 pha phb pre_n pigrail_core
+xphase vin 0 clk fire cki ckd pha phb vlim pigrail_phase
+xcore vin vout 0 pha phb pre_n lim_n vlim pigrail_core
+
+* below 1.76 V the limiter's comparator reads VLIM low in every cycle and holds its pass device
+* on through LIM_N; its sense divider and the comparator's 1 pF input load VLIM
+xlimfb vlim 0 limfb pigrail_limit
+xlimcin limfb 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * the comparator's clock load on CKI and the register's on CKD
 xckiload 0 cki 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

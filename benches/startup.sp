@@ -9,9 +9,10 @@ xdut vin vout 0 clk vref en rst_n trim0 trim1 trim2 trim3 pigrail
 .param iload=0.5m
 
 * VOUT and every capacitor at 0 V; without this the operating point would have the precharge
-* device hold VOUT at VIN
+* device hold VOUT at VIN. VLIM follows VIN up the power-up ramp, since its comparator reads it
+* low until the limit, so it starts at its own level
 .ic v(vout)=0 v(xdut.xcore.c1t)=0 v(xdut.xcore.c1b)=0 v(xdut.xcore.c2t)=0 v(xdut.xcore.c2b)=0
-+ v(xdut.xcore.c3t)=0 v(xdut.xcore.c3b)=0
++ v(xdut.xcore.c3t)=0 v(xdut.xcore.c3b)=0 v(xdut.vlim)={min(vdd, 1.76)}
 
 vsupply supply 0 {vdd}
 rsupply supply vin 1

@@ -194,7 +194,7 @@ def no_load_current(columns, vdd, settle):
     return 1e6 * (static + charge * rate), 1 / rate
 
 
-BLOCKS = ("core", "phase", "comp", "ctrl")
+BLOCKS = ("core", "phase", "comp", "limit", "ctrl")
 RATIO = 0.6
 
 

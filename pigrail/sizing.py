@@ -151,8 +151,12 @@ class Sizing:
     width: dict
 
 
-def size(rho, unit_pf, duty, r_out=180.0, frequency=50e6, capacitors=CAPACITORS, switches=SWITCHES):
-    """rho: resistance per micron of each switch (ohm um); unit_pf: one MIM unit at the low-capacitance corner."""
+def size(rho, unit_pf, duty, r_out=180.0, frequency=50e6, capacitors=CAPACITORS, switches=SWITCHES, ground_scale=1.0):
+    """rho: resistance per micron of each switch (ohm um); unit_pf: one MIM unit at the low-capacitance corner.
+
+    ground_scale widens the switches to VSS past the balance. Their drop puts the flying-capacitor
+    bottoms below VSS, where the gates beside them see that drop on top of their own swing.
+    """
     found = multipliers(capacitors, switches)
     target = r_out / math.sqrt(2)
     _, capacitance = ssl_capacitance(found.capacitor, target, frequency)
@@ -161,6 +165,9 @@ def size(rho, unit_pf, duty, r_out=180.0, frequency=50e6, capacitors=CAPACITORS,
     units = {name: round(base * a / smallest) for name, a in found.capacitor.items()}
     phase_of = {name: on for name, (on, _, _) in switches.items()}
     resistance = fsl_resistances(found.switch, phase_of, duty, target)
+    for name, (_, first, second) in switches.items():
+        if "vss" in (first, second):
+            resistance[name] /= ground_scale
     width = {name: rho[name] / resistance[name] for name in switches}
     drawn = {name: units[name] * unit_pf * 1e-12 for name in capacitors}
     r_ssl = ssl_impedance(found.capacitor, drawn, frequency)
@@ -190,6 +197,7 @@ def main(argv=None):
     parser.add_argument("--phase-log", help="output of benches/phase.sp at the slow corner, for ta_ns and tb_ns")
     parser.add_argument("--r-out", type=float, default=180.0)
     parser.add_argument("--frequency", type=float, default=50e6)
+    parser.add_argument("--ground-scale", type=float, default=1.0, help="width of the switches to VSS over their balanced width")
     args = parser.parse_args(argv)
     if args.phase_log:
         try:
@@ -197,6 +205,8 @@ def main(argv=None):
         except OSError as error:
             raise SizingError(f"cannot read the phase bench output: {error}") from None
         args.duty_a, args.duty_b = (phases[name] * 1e-9 * args.frequency for name in ("ta_ns", "tb_ns"))
+    if args.ground_scale < 1:
+        raise SizingError("the switches to VSS are never drawn narrower than the balance")
     if args.duty_a is None or args.duty_b is None:
         raise SizingError("give the duties, or the phase bench output")
     if not (0 < args.duty_a < 1 and 0 < args.duty_b < 1 and args.duty_a + args.duty_b < 1):
@@ -209,7 +219,7 @@ def main(argv=None):
     figures = read_figures(text, names)
     rho = {switch: figures[figure] for switch, figure in RHO_FIGURE.items()}
     duty = {"A": args.duty_a, "B": args.duty_b}
-    print(report(size(rho, figures["unit_pf"], duty, args.r_out, args.frequency), duty))
+    print(report(size(rho, figures["unit_pf"], duty, args.r_out, args.frequency, ground_scale=args.ground_scale), duty))
     return 0
 
 

@@ -19,7 +19,8 @@ CORE = "pigrail_core"
 INSTANCE = "xdut.xcore"
 
 # the core's ports as the whole-circuit benches name them; VSS is the ground node
-PORTS = {"vin": "vin", "vout": "vout", "vss": None, "pha": "xdut.pha", "phb": "xdut.phb", "pre_n": "xdut.pre_n"}
+PORTS = {"vin": "vin", "vout": "vout", "vss": None, "pha": "xdut.pha", "phb": "xdut.phb", "pre_n": "xdut.pre_n",
+         "lim_n": "xdut.lim_n", "vlim": "xdut.vlim"}
 GROUNDS = {"0", "gnd"}
 PAIRS = (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s"))
 

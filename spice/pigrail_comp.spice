@@ -1,6 +1,6 @@
 * pigrail_comp: PMOS-input StrongARM with an SR latch
 
-.subckt pigrail_comp VIN VSS CKI INP INN BELOW
+.subckt pigrail_comp VIN VSS CKI INP INN BELOW BELOWB
 * 1 pF on each gate holds the kick of each evaluation to a few millivolts, common mode; the
 * reference side copies the divider's source impedance, about 112 kohm
 xcinp INP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -33,11 +33,11 @@ xron outn ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.
 
 * NOR latch: outp sets BELOW, outn clears it, both low holds it
 xs1p s1 outn VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2p BELOW belowb s1 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p BELOW BELOWB s1 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1n BELOW outn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs2n BELOW belowb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs2n BELOW BELOWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xr1p r1 outp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2p belowb BELOW r1 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1n belowb outp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr2n belowb BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr2p BELOWB BELOW r1 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1n BELOWB outp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr2n BELOWB BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends pigrail_comp

@@ -154,7 +154,8 @@ def test_losses_split_by_block():
     vin = np.full_like(time, 1.8)
     columns = {"time": time, "fire": fire, "vout": vout, "vin": vin, "iload": np.full_like(time, 0.5e-3),
                "idivider": np.full_like(time, 2e-6), "icore": np.full_like(time, 0.33e-3),
-               "iphase": np.full_like(time, 5e-6), "icomp": np.full_like(time, 3e-6), "ictrl": np.full_like(time, 1e-6)}
+               "iphase": np.full_like(time, 5e-6), "icomp": np.full_like(time, 3e-6), "ilimit": np.full_like(time, 2e-6),
+               "ictrl": np.full_like(time, 1e-6)}
     found = dict(measure.losses(columns, VDD, 0.0))
     assert found["p_core_uw"] == pytest.approx(594.0)
     assert found["p_phase_uw"] == pytest.approx(9.0)
@@ -162,7 +163,8 @@ def test_losses_split_by_block():
     assert found["p_divider_uw"] == pytest.approx(1.8)
     assert found["p_ideal_loss_uw"] == pytest.approx(0.18 * 0.502e-3 * 1e6)
     assert found["p_core_overhead_uw"] == pytest.approx(594.0 - 450.0 - 1.8 - 0.18 * 502.0)
-    assert found["efficiency_pct"] == pytest.approx(100 * 450.0 / (594.0 + 9.0 + 5.4 + 1.8))
+    assert found["p_limit_uw"] == pytest.approx(3.6)
+    assert found["efficiency_pct"] == pytest.approx(100 * 450.0 / (594.0 + 9.0 + 5.4 + 3.6 + 1.8))
     columns["icomp"] = -columns["icomp"]
     with pytest.raises(measure.MeasureError, match="sign"):
         measure.losses(columns, VDD, 0.0)

@@ -71,6 +71,21 @@ def test_balance_and_units():
     assert result.width["SB1"] == pytest.approx(RHO["SB1"] / result.resistance["SB1"])
 
 
+def test_ground_switches_widen_alone():
+    even = sizing.size(RHO, 1.6079, {"A": 0.38, "B": 0.46})
+    wide = sizing.size(RHO, 1.6079, {"A": 0.38, "B": 0.46}, ground_scale=3)
+    for name in sizing.SWITCHES:
+        factor = 3 if name in ("SA4", "SA5") else 1
+        assert wide.width[name] == pytest.approx(factor * even.width[name], rel=1e-9), name
+    assert wide.r_fsl < even.r_fsl
+    assert wide.units == even.units
+
+
+def test_narrower_ground_switches_are_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="narrower"):
+        sizing.main([str(tmp_path / "ron.log"), "--duty-a", "0.38", "--duty-b", "0.46", "--ground-scale", "0.5"])
+
+
 def test_floating_node_is_refused():
     switches = dict(TWO_TO_ONE_SWITCHES)
     del switches["S4"]
