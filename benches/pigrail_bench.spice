@@ -10,9 +10,11 @@ vreference refsrc 0 0.45
 rreference refsrc vref 1k
 
 * controls at VIN levels through 1 kohm; reset released just before the second CKD edge, so
-* that the precharge after reset lasts about one CKD delay
+* that the precharge after reset lasts about one CKD delay. EN falls at ten_low and rises again
+* at ten_high, both beyond the end of every run unless the deck sets them
 .param trst=20n
-venable ensrc 0 {vdd}
+.param ten_low=1 ten_high=2
+venable ensrc 0 pwl(0 {vdd} {ten_low} {vdd} {ten_low+0.2n} 0 {ten_high} 0 {ten_high+0.2n} {vdd})
 renable ensrc en 1k
 vreset rstsrc 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})
 rreset rstsrc rst_n 1k
