@@ -29,6 +29,8 @@ The stage was resized in this version at slow_hot (ss, 1.7 V, 85 C), the corner 
 | stage_impedance (project row) at 1.65 V | at most 180 ohm | 149 ohm | rout, slow_hot at 1.65 V | schematic |
 | stress_startup, stress_steady, stress_psrr (project rows, every MOS of the core) | at most 1.95 V | 2.61 V, 2.48 V, 2.43 V, open | startup tt; steady and psrr slow_hot | schematic |
 | rail_excursion (project row) | at most 0.3 V | 0.167 V | startup, tt at -20, 27 and 85 C | schematic |
+| restart_regulates, restart_excursion, restart_stress (project rows, EN low until the output is empty, then high) | 0.85 to 0.95 V, at most 0.3 V, at most 1.95 V | 0.883 to 0.908 V, 0.229 V at fast and -20 C, 2.60 V open | restart, four corners at -20 and 85 C | schematic |
+| collapse_regulates, collapse_excursion, collapse_stress (project rows, 256 ohm overload for 300 ns, then 0.5 mA) | 0.85 to 0.95 V, at most 0.3 V, at most 1.95 V | 0.890 to 0.904 V, 0.268 V at fast, 2.59 V open | collapse, four corners | schematic |
 | comp_offset_sigma (project row, reported) | none | 7.5 mV, mean -1.9 mV | offset, tt, 16 samples | schematic |
 | efficiency, stretch, extracted | at least 72 % | 63.8 %, missed, schematic only | steady, slow_hot | schematic |
 
@@ -96,9 +98,11 @@ SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstr
 | pigrail_phase | buffers CLK into CKI, delays it by 1.3 to 1.8 ns into CKD (phase bench, schematic, fast to slow), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge |
 | pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.6 to 2.4 mV (comparator bench, schematic, slow to fast) |
 | pigrail_divider | 450 kohm res_high_po string with 15 tapered segments (8 mV a code, 0.836 to 0.956 V), 16 NMOS taps and a 1 pF speed-up capacitor from VOUT to FB |
-| pigrail_ctrl | SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd: FIRE register on CKD, one-hot tap decoder, and the start-up precharge |
+| pigrail_ctrl | SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd: FIRE register on CKD, one-hot tap decoder, the precharge state and a count of consecutive fired cycles |
 
 After reset the control logic holds pulses off and precharges VOUT through a length-limited PMOS (about 2 mA at tt in an operating-point run of the device, schematic) with the divider at its lowest tap, until the comparator reads VOUT above 0.836 V. Pulsing from 0 V drove the flying-capacitor nodes to -0.7 V and the bootstrapped gates to 2.27 V in the startup bench at tt before the precharge was added (schematic).
+
+EN low returns the logic to the same precharge state at the next CKD edge, with the precharge device off while EN stays low. So does an output collapse, taken as 8 fired cycles in a row, which is more than any burst of the startup, restart and collapse benches (at most 5). The precharge device then carries the collapsed output until the comparator reads it above 0.836 V again.
 
 ### Ports
 
