@@ -33,6 +33,8 @@ xrgn RG SET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xfastp K1 B ZB T sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfastc K1 VDD K2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfastn K2 RG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds the stack's middle within a tenth of a volt of VSS when RG falls
+xk2 K2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * reset kick into Z; a move of B or T only pushes Z further into the state that it holds
 xkick RG Z sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
