@@ -106,14 +106,4 @@ xc3 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 xdecout VSS VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 m=800 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * local input decap, 0.1 nF
 xdecin VSS VIN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 m=60 ad=14.5 as=14.5 pd=100.58 ps=100.58
-
-* wire estimates: MIM bottom plates at 12.4 aF/um2 and 41 aF/um of edge, 16 fF a unit, plus routing
-cw1b c1b VSS 760f
-cw2b c2b VSS 400f
-cw3b c3b VSS 400f
-cw1t c1t VSS 40f
-cw2t c2t VSS 40f
-cw3t c3t VSS 40f
-cwba1 ba1 VSS 5f
-cwgb gb134 VSS 30f
 .ends pigrail_core
