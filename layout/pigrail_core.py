@@ -357,9 +357,11 @@ def merged(row):
     return out
 
 
-def arrange(parts, seed=1, steps=6000):
+def arrange(parts, seed=1, steps=6000, weight=None):
     """Row A and row B, which share the channel between them: an order that keeps the tracks short
-    and the rows about equally long, by random moves kept when they help (deterministic)."""
+    and the rows about equally long, by random moves (deterministic). Without weights a move is
+    kept when it helps; with weights (a cell's inner nets) the search anneals, since a greedy one
+    stalls on nets of many pins."""
     import random
     rng = random.Random(seed)
     free = [p for p in parts if not p.fixed]
@@ -379,10 +381,11 @@ def arrange(parts, seed=1, steps=6000):
                         spans[net] = (min(lo, x + px), max(hi, x + px))
                 x, last = x + p.width, p.kind
             widths.append(x)
-        return sum(hi - lo for lo, hi in spans.values()) + 2.0 * max(widths)
+        return sum((weight(net) if weight else 1.0) * (hi - lo) for net, (lo, hi) in spans.items()) + 2.0 * max(widths)
 
-    best = cost(rows)
-    for _ in range(steps):
+    best = current = cost(rows)
+    best_rows = rows
+    for step in range(steps):
         trial = [list(rows[0]), list(rows[1])]
         src = rng.randrange(2)
         if not trial[src]:
@@ -391,13 +394,16 @@ def arrange(parts, seed=1, steps=6000):
         dst = 1 if part.fixed else rng.randrange(2)
         trial[dst].insert(rng.randrange(len(trial[dst]) + 1), part)
         value = cost(trial)
-        if value < best:
-            rows, best = trial, value
-    return rows
+        heat = 20.0 * (1 - step / steps) + 0.01 if weight else 0.0
+        if value < current or (heat and rng.random() < math.exp((current - value) / heat)):
+            rows, current = trial, value
+            if value < best:
+                best_rows, best = trial, value
+    return best_rows
 
 
 # ---------------------------------------------------------------- rows and channels
-def build_stack(rows, track_w, link_w, ports=(), top_pins=(), x_start=0.0):
+def build_stack(rows, track_w, link_w, ports=(), top_pins=(), x_start=0.0, space=TS):
     """Rows of items bottom to top, a channel above each row: one metal3 track per net, metal2
     drops rising from the row below and metal4 drops coming down from the row above, a via where
     a drop meets its own track. Nets in several channels (or ports, brought to the top edge) get a
@@ -429,19 +435,21 @@ def build_stack(rows, track_w, link_w, ports=(), top_pins=(), x_start=0.0):
     x0 = x + 0.7
     tracks, y, placed = {}, 0.0, []
     for i, row in enumerate(rows):
-        xi, height, last = x0, 0.0, None
+        xi, last = x0, None
+        height = max((item.bbox()[3] - item.bbox()[1] for item in row), default=0.0)
         for item in row:
             bx0, by0, bx1, by1 = item.bbox()
             xi += gap(last, item.kind) if last else 0.0
-            placed.append((i, item, xi - bx0, y - by0))
+            # the bottom row hangs from the channel, so that short devices get short drops
+            lift = height - (by1 - by0) if i == 0 else 0.0
+            placed.append((i, item, xi - bx0, y - by0 + lift))
             xi, last = xi + bx1 - bx0, item.kind
-            height = max(height, by1 - by0)
         y += height + CG
         # a net reached mostly from below gets a low track, from above a high one
         for net in sorted(chans[i], key=lambda net: (sum(pull[i, net]) / len(pull[i, net]), net)):
             tracks[i, net] = [None, y, None, y + track_w(net, i)]
-            y += track_w(net, i) + TS
-        y += CG - TS
+            y += track_w(net, i) + space
+        y += CG - space
     top = y - CG + (1.2 if ports else 0.3)
     spans, wires = {}, []
 
@@ -522,10 +530,13 @@ class Builder:
             parts = device_parts(mos, "up", WMAX)
             parts += [Part(lambda lay, c=c: mim_item(c[1], c[2], c[3], c[4], lay)) for c in caps for _ in range(c[5])]
             parts += [self.part(*b) for b in blocks]
-            row_a, row_b = (merged(row) for row in arrange(parts))
+            # the latch and buffer nodes inside a cell weigh most: a femtofarad on them slows the
+            # driver, where the same on a port or rail is lost in the load
+            outside = {p.lower() for p in ports}
+            row_a, row_b = (merged(row) for row in arrange(parts, steps=60000, weight=lambda net: 1.0 if net in outside else 4.0))
             rows = [[p.item("m2") for p in row_a], [p.item("m4") for p in row_b]]
             it = build_stack(rows, lambda net, i: 0.8 if net in RAILS else 0.4,
-                             lambda net: 0.6 if net in RAILS else 0.4, ports=[p.lower() for p in ports])
+                             lambda net: 0.6 if net in RAILS else 0.4, ports=[p.lower() for p in ports], space=0.35)
             if layer == "m4":
                 lifted = []
                 for p in it.pins:
