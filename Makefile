@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/pigrail_core.gds
 
-.PHONY: all startup deps ctrl sizing test signoff layout layout-png layout-check clean
+.PHONY: all startup deps ctrl sizing test signoff layout layout-png clean
 
 all: startup
 
@@ -47,15 +47,15 @@ build/sizing/sizes.txt: benches/switch_ron.sp benches/phase.sp spice/pigrail_pha
 	cat $@
 
 # main job: the whole circuit's cold start at typical, with a plot of VOUT and the phases
-startup: ctrl build/deps.stamp
+startup: ctrl layout build/deps.stamp
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt | tee build/startup_tt.txt
 	$(PYTHON) -m pigrail.plots startup $(SIM).startup/spec/startup/tt/startup.dat build/startup_tt.png
 
 test: ctrl sizing build/deps.stamp
 	$(PYTHON) -m pytest -q tests
 
-# drawn core: the klayout.db script reads every size from the netlist. Its checks
-# (layout/pigrail_core.toml) are not part of make signoff until the extracted core meets its row
+# drawn core: the klayout.db script reads every size from the netlist; every bench simulates its
+# extraction, and signoff/pigrail_core.toml holds its own checks
 layout: $(CORE_GDS)
 
 $(CORE_GDS): layout/pigrail_core.py spice/pigrail_core.spice
@@ -67,10 +67,7 @@ layout-png: doc/layout_core.png
 doc/layout_core.png: $(CORE_GDS) layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@ 900
 
-layout-check: ctrl layout
-	$(SIGNOFF) run layout/pigrail_core.toml
-
-signoff: ctrl build/deps.stamp
+signoff: ctrl layout build/deps.stamp
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config; \
