@@ -1,7 +1,11 @@
+import pathlib
+
 import numpy as np
 import pytest
 
 from pigrail import stress
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 NETLIST = """
 .subckt inner VIN VSS SET T B G
@@ -68,3 +72,27 @@ def test_missing_node_and_bad_netlist_fail():
         stress.devices(".subckt other A B\n.ends\n")
     with pytest.raises(stress.StressError, match="ports"):
         stress.devices(NETLIST.replace("xboot VIN VSS PHA top bottom gate inner", "xboot VIN VSS PHA top gate inner"))
+
+
+def test_every_mos_of_the_core_under_extracted_names():
+    text = (ROOT / "spice" / "pigrail_core.spice").read_text()
+    library = stress.subcircuits(text)
+    counts = {name: sum("fet" in model for _, _, model in instances) for name, (_, instances) in library.items()}
+    expected = counts["pigrail_core"] + sum(counts[model] for _, _, model in library["pigrail_core"][1] if model in library)
+    found = stress.devices(text)
+    assert len(found) == expected
+    names = [line.removeprefix(".save v(").removesuffix(")") for line in stress.saves(found).split("\n")]
+    flat = [name for name in names if not name.startswith("xdut.xcore.") or "." not in name.removeprefix("xdut.xcore.")]
+    time = np.array([0.0, 1e-9, 2e-9])
+    data = {"time": time, **{name: np.full(3, 0.9) for name in flat}}
+    inner = next(node for device in found for node in device.nodes.values() if "." in node)
+    data["xdut.xcore." + inner.replace(".", "_")] = np.array([0.9, 3.2, 0.9])
+    worst = stress.worst(data, found)
+    assert worst.volts == pytest.approx(2.3)
+    assert worst.device.split(".")[0] == inner.split(".")[0] and worst.time == 1e-9
+
+
+def test_saved_nodes_follow_the_netlist():
+    text = (ROOT / "spice" / "pigrail_core.spice").read_text()
+    saved = (ROOT / "benches" / "core_save.spice").read_text().split("\n", 1)[1].strip()
+    assert saved == stress.saves(stress.devices(text))
