@@ -14,7 +14,7 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-The stage was resized in this version at slow_hot (ss, 1.7 V, 85 C), the corner added for the switches' worst resistance, so the figures of the first sign-off run no longer apply. The figures below come from single-bench runs of this version on the schematic with estimated wire loads (`signoff sim signoff/pigrail.toml BENCH --corner CORNER`, each named by its bench and corner). The sign-off run of this version (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure here comes from the model, which is not built yet, or from the extracted layout, which is not yet in the benches.
+The stage was resized in this version at slow_hot (ss, 1.7 V, 85 C), the corner added for the switches' worst resistance, so the figures of the first sign-off run no longer apply. The figures below come from single-bench runs of this version on the schematic with estimated wire loads (`signoff sim signoff/pigrail.toml BENCH --corner CORNER`, each named by its bench and corner). The sign-off run of this version (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure in the table comes from the model, which is not built yet. Every bench now simulates the extracted core in place of its schematic, whose estimated wire loads are gone, so the table's figures predate the extraction. The first whole-circuit figure on the extraction is below it.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
@@ -44,7 +44,16 @@ The losses bench (`benches/losses.sp`) wires the five blocks as `spice/pigrail.s
 | pigrail_comp | 6.5 uW |
 | pigrail_ctrl | 3.6 uW |
 
-The drawn core (`make layout`, `make layout-check`) is checked on the netlist before the resizing: Magic and the kit's KLayout deck report no DRC error, netgen matches 76 devices, and the planted layout fault is caught by LVS. Its own row reads 275 ohm at slow_hot on the extraction against 180 ohm, so it is not yet in the whole-circuit benches. The area is 244,250 um2 before the resizing and about 0.42 mm2 after it.
+The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches its 76 devices against the schematic, and the planted layout fault is caught by LVS. Its area is 394,240 um2 (1019.5 x 386.7 um), most of it the 1.2 nF output decap beside the array. The capacitance-only extraction misses its own row, at most 180 ohm at VIN = 1.65 V, at the slow process:
+
+| corner, VIN 1.65 V | core_rout, extracted | core_rout, schematic |
+|---|---|---|
+| tt | 159.3 ohm | not run |
+| slow | 228.9 ohm | 111.6 ohm |
+| slow_hot | 203.5 ohm | 135.3 ohm |
+| fast | 130.8 ohm | not run |
+
+The extracted figures come from `signoff run signoff/pigrail_core.toml --only spec`, the schematic ones from `signoff sim signoff/pigrail_core.toml core_rout --corner CORNER --at vdd=1.65 --schematic`. The bootstrap latch's inner node carries about 22 fF of wiring against a 12.5 fF reset kick, so the boosted gates turn off late (doc/notes/core-extracted-latch-node.md). On the extraction the steady bench gives 59.7 % efficiency at tt and 1.8 V, 20.9 mV of ripple and single-pulse bursts (`signoff sim signoff/pigrail.toml steady --corner tt`, extracted core).
 
 ![Layout of pigrail_core](doc/layout_core.png)
 
