@@ -53,7 +53,7 @@ The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) pas
 | slow_hot | 203.5 ohm | 135.3 ohm |
 | fast | 130.8 ohm | not run |
 
-The extracted figures come from `signoff run signoff/pigrail_core.toml --only spec`, the schematic ones from `signoff sim signoff/pigrail_core.toml core_rout --corner CORNER --at vdd=1.65 --schematic`. The bootstrap latch's inner node carries about 22 fF of wiring against a 12.5 fF reset kick, so the boosted gates turn off late (doc/notes/core-extracted-latch-node.md). On the extraction the steady bench gives 59.7 % efficiency at tt and 1.8 V, 20.9 mV of ripple and single-pulse bursts (`signoff sim signoff/pigrail.toml steady --corner tt`, extracted core).
+The extracted figures come from `signoff run signoff/pigrail_core.toml --only spec`, the schematic ones from `signoff sim signoff/pigrail_core.toml core_rout --corner CORNER --at vdd=1.65 --schematic`. The bootstrap latch's inner node carries about 22 fF of wiring against a 12.5 fF reset kick, so the boosted gates turn off late (doc/notes/core-extracted-latch-node.md). On the extraction the steady bench gives 59.7 % efficiency at tt and 1.8 V against 69.0 % on the schematic, with 20.9 mV of ripple and single-pulse bursts on both (`signoff sim signoff/pigrail.toml steady --corner tt`, with and without `--schematic`). One such run costs about 820 s of CPU on the extraction and 200 s on the schematic.
 
 ![Layout of pigrail_core](doc/layout_core.png)
 

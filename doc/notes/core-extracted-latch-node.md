@@ -6,4 +6,4 @@ The cells of the layout script now anneal their device order with inner nets wei
 
 The remaining fix is in the circuit. With the kick capacitor at 6 x 6 um in the extracted netlist of this layout, the bench reads 163 ohm at slow_hot and 146 ohm at slow. At 5 x 5 um it reads 164 and 189 ohm, at 4 x 4 um 192 ohm at slow_hot, and 7 x 7 um gains nothing over 6 x 6 um. These runs merge the decap's fingers into one instance, which moved the unmodified extraction by 0.1 ohm. On the schematic the 5 x 5 um kick reads 133 ohm at slow_hot. A larger kick must be checked against the stress rows, since it drives Z harder.
 
-The whole-circuit steady bench on the extraction gave 59.7 % efficiency at tt and 1.8 V, against 66.4 % on the schematic with estimated wire loads. Its cause is not yet separated from the late reset, which lets SA1 overlap SB1.
+The whole-circuit steady bench gave 59.7 % efficiency at tt and 1.8 V on the extraction, against 69.0 % on the schematic without wire loads (`signoff sim signoff/pigrail.toml steady --corner tt`, with and without `--schematic`). The loss is not yet separated from the late reset, which lets SA1 overlap SB1.
