@@ -1,7 +1,7 @@
 pigrail_core output impedance, firing every cycle at 0.5 mA, phases from sources
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/pigrail_core.spice
+.include ../build/layout/pigrail_core.spice
 .include ../spice/pigrail_limit.spice
 .param vdd=1.8
 .param iload=0.5m

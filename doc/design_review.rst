@@ -89,28 +89,33 @@ test or run that covers it.
    * - R9. Fast corner, 0.5 mA: EN low for 3.3 us empties VOUT, and the controller pulses at
        once from the empty output when EN returns (2.41 V on the bootstrapped gates).
      - serious
-     - Open. EN low and an output collapse are to return pigrail_ctrl to its precharge state.
-     - restart and collapse benches, not built yet (listed as pending)
+     - EN low, and a run of eight fired cycles, return pigrail_ctrl to its precharge state.
+     - restart bench (EN low under a resistive dump until VOUT is empty) and collapse bench
+       (a 256 ohm overload), rows restart_* and collapse_*
    * - R10. Every fired pulse: the bootstrap driver's set device and set follower have their
        gates on a VSS to VIN signal while their other terminals ride on the top plate.
      - serious
-     - Open. The stress figure now covers every MOS of pigrail_core and shows 2.6 V on the
-       shared bootstrap's set follower.
-     - stress_max_v on the startup, steady and psrr benches (rows stress_startup,
-       stress_steady, stress_psrr, listed as pending)
+     - The set device and the follower reach Z and ZB through cascodes held at the driver's
+       supply, and every driver and bootstrap runs from a limited supply of about 1.76 V.
+       The stress figure covers every MOS of pigrail_core.
+     - stress_max_v on the startup, restart, collapse, steady and psrr benches (rows
+       stress_startup, restart_stress, collapse_stress, stress_steady, stress_psrr)
    * - R11. SA1's bottom-plate pull-up and pull-down conduct together for 0.4 to 0.7 ns.
      - minor
-     - Open.
+     - The pull-down is a 1 x 0.5 um device in place of 4 x 0.15 um, which cuts what it draws
+       through the pull-up before the driver resets, and still empties the bottom plate within
+       phase B.
      - losses bench (pigrail_core's power beyond its ideal loss)
    * - R12. Cold start at ff, 1.9 V, -20 C put 1.964 V on a switch gate.
      - serious
-     - Open, with R10.
+     - As R10.
      - rows stress_startup and rail_excursion at -20 and 85 C at every corner
    * - R13. ss, 85 C: 217 ohm, 61.6 % efficiency and 5.33 mV at 1 MHz.
      - serious
-     - The stage is sized at slow_hot for 133 ohm in the root sum, which the stage bench reads as
-       149 ohm at 1.65 V. The output decap is 1.2 nF. Efficiency at slow_hot and 1.8 V is
-       63.8 % and the 1 MHz output 1.02 mV (schematic).
+     - The stage is sized at slow_hot for 133 ohm in the root sum, with SA4 and SA5 at twice
+       the balance, which the stage bench reads as 116 ohm at 1.65 V. The output decap is
+       1.2 nF. Efficiency at slow_hot and 1.8 V is 63.7 % and the 1 MHz output 1.17 mV
+       (schematic).
      - every row at slow_hot, row stage_impedance, losses bench
    * - R14. tt sample 2: one code moved the 0.2 mA reading by 10 mV and the confirmation failed.
      - serious
@@ -121,18 +126,21 @@ test or run that covers it.
    * - R15. Decap under the array raises the bottom plates' parasitic to 1.6 % of C_tot.
      - serious
      - The layout script places the decap beside the array, never under it.
-     - layout/pigrail_core.py; the extracted steady bench is not run yet (listed as pending)
+     - layout/pigrail_core.py; the whole circuit on the extraction is not run in CI (listed as
+       pending)
    * - R16. A bootstrap charged to VIN reaches 1.95 V at the psrr bench's crest.
      - serious
-     - Open, with R10.
+     - Each bootstrap charges from the limited supply. At the fast corner's crest VIN itself
+       reaches 1.951 V, so a PMOS gate pulled to VSS still sees it (row open).
      - row stress_psrr
    * - R17. A 150 ohm root-sum target measures about 163 ohm.
      - minor
      - The target is the stage bench's own figure. A root-sum aim of 137 ohm read 154 ohm and
-       133 ohm reads 149 ohm.
+       133 ohm read 149 ohm at the balance. The extracted core alone reads 124.8 ohm.
      - rout bench at slow_hot with VIN at 1.65 V (rows stage_impedance and
-       stage_impedance_target)
+       stage_impedance_target), core_rout on the extraction (row core_impedance)
    * - R18. An ideal sink drives VOUT below VSS once the precharge alone carries it.
      - minor
-     - Open, with R9. The restart bench's loads are to be resistive.
-     - restart bench, not built yet
+     - The 0.5 mA load is an nfet_01v8 mirror that falls off as a resistor below about 0.2 V,
+       and the dump and overload are res_high_po.
+     - restart and collapse benches

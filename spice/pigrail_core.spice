@@ -36,8 +36,9 @@ xfastn K2 RG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * holds the stack's middle within a tenth of a volt of VSS when RG falls
 xk2 K2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* reset kick into Z; a move of B or T only pushes Z further into the state that it holds
-xkick RG Z sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* reset kick into Z; a move of B or T only pushes Z further into the state that it holds.
+* 6 x 6 um outweighs the 20 to 25 fF of drawn wiring on Z, which made the reset late
+xkick RG Z sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * gate buffer from Z, taper 1:3
 xbufp1 Z2 Z T T sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

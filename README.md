@@ -14,39 +14,40 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-The stage was resized in this version at slow_hot (ss, 1.7 V, 85 C), the corner added for the switches' worst resistance, so the figures of the first sign-off run no longer apply. The figures below come from single-bench runs of this version on the schematic with estimated wire loads (`signoff sim signoff/pigrail.toml BENCH --corner CORNER`, each named by its bench and corner). The sign-off run of this version (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure here comes from the model, which is not built yet, or from the extracted layout, which is not yet in the benches.
+The figures below come from single-bench runs of this version on the schematic with estimated wire loads (`signoff sim signoff/pigrail.toml BENCH --corner CORNER`, named by bench and corner), except where a row says extracted. A run marked earlier kick was made with the bootstrap drivers' 2.5 x 2.5 um reset kick, before it grew to 6 x 6 um for the extracted core. The sign-off run (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet. The whole-circuit benches still simulate the core's schematic, since one steady run on the extraction costs about four times the CPU (listed as `core_extracted_benches`).
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| regulates_typical, regulates (mean output after a cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9035 V at tt, 0.8982 to 0.9068 V over the four corners | startup of the clean-clone sign-off run | schematic |
-| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.8 % at slow_hot (66.4 % tt, 65.8 % slow, 66.1 % fast) | steady of the clean-clone sign-off run | schematic |
-| ripple at 0.5 mA | at most 40 mV | 12.5 mV (18.8 mV at 1.8 V) | steady, slow_hot | schematic |
-| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.15 mV worst of four corners (5.33 mV at slow_hot before the resizing) | psrr of the clean-clone sign-off run | schematic |
-| trimmed error at 0.05 mA, 4 samples a corner | +-15 mV | -5.0 to +4.2 mV over 16 samples (-2.3 to +4.5 mV at tt) | trim of the clean-clone sign-off run, tt, slow, slow_hot, fast | schematic |
-| trimmed error at 0.5 mA, 4 samples a corner | +-15 mV | -11.2 to +1.0 mV over 16 samples, worst at slow_hot | trim of the clean-clone sign-off run | schematic |
-| untrimmed spread at code 8, 0.2 mA (reported) | none | -4.3 to +12.4 mV | trim, tt, 4 samples | schematic |
-| trim_pass (project row, every sample) | 1 | 1 in 16 of 16 samples | trim of the clean-clone sign-off run | schematic |
-| stage_impedance (project row) at 1.65 V | at most 180 ohm | 149 ohm | rout, slow_hot at 1.65 V | schematic |
-| stress_startup, stress_steady, stress_psrr (project rows, every MOS of the core) | at most 1.95 V | 2.61 V, 2.48 V, 2.43 V, open | startup tt; steady and psrr slow_hot | schematic |
-| rail_excursion (project row) | at most 0.3 V | 0.167 V | startup, tt at -20, 27 and 85 C | schematic |
-| restart_regulates, restart_excursion, restart_stress (project rows, EN low until the output is empty, then high) | 0.85 to 0.95 V, at most 0.3 V, at most 1.95 V | 0.883 to 0.908 V, 0.229 V at fast and -20 C, 2.60 V open | restart, four corners at -20 and 85 C | schematic |
-| collapse_regulates, collapse_excursion, collapse_stress (project rows, 256 ohm overload for 300 ns, then 0.5 mA) | 0.85 to 0.95 V, at most 0.3 V, at most 1.95 V | 0.890 to 0.904 V, 0.268 V at fast, 2.59 V open | collapse, four corners | schematic |
-| comp_offset_sigma (project row, reported) | none | 7.5 mV, mean -1.9 mV | offset, tt, 16 samples | schematic |
-| efficiency, stretch, extracted | at least 72 % | 63.8 %, missed, schematic only | steady, slow_hot | schematic |
+| regulates_typical, regulates (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.908 V at fast and -20 C, 0.899 V at slow_hot | startup, fast at -20 C, slow_hot at -20 and 85 C | schematic |
+| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.7 % at slow_hot, 66.1 % at tt, 65.0 % at fast | steady, slow_hot, tt and fast | schematic |
+| ripple at 0.5 mA | at most 40 mV | 23.2 mV at fast | steady, fast | schematic |
+| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.04 mV at fast, 1.17 mV at slow_hot | psrr, fast and slow_hot | schematic |
+| load_step | at most 50 mV | 10.1 mV | loadstep, tt, earlier kick | schematic |
+| no_load_current | at most 30 uA | 24.8 uA | noload, tt, earlier kick | schematic |
+| trimmed error at 0.05 and 0.5 mA, trim_pass | +-15 mV, 1 | +1.1 to +3.1 mV, -3.2 to -2.1 mV, 2 of 2 passed | trim, tt, 2 samples, earlier kick | schematic |
+| untrimmed spread at code 8, 0.2 mA (reported) | none | -6.4 and +23.1 mV | trim, tt, 2 samples, earlier kick | schematic |
+| stage_impedance at 1.65 V (project row) | at most 180 ohm | 116 ohm | rout, slow_hot at 1.65 V, earlier kick | schematic |
+| core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 124.8 ohm at slow_hot, 60.6 ohm at slow | `signoff run signoff/pigrail_core.toml` | extracted |
+| stress_steady, stress_startup (every MOS of the core) | at most 1.95 V | 1.926 V at fast, 1.932 V at fast and -20 C | steady, fast; startup, fast at -20 C | schematic |
+| stress_psrr | at most 1.95 V | 1.967 V at fast, open; 1.824 V at slow_hot | psrr, fast and slow_hot | schematic |
+| restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.908 V, 0.111 V, 1.933 V | restart, fast at -20 C, earlier kick | schematic |
+| collapse_regulates, collapse_excursion, collapse_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.904 V, 0.139 V, 1.934 V | collapse, fast, earlier kick | schematic |
+| comp_offset_sigma (reported) | none | 7.5 mV, mean -1.9 mV | offset, tt, 16 samples, before this version | schematic |
 
-The stress figure now covers every MOS of pigrail_core, gate to source, gate to drain and drain to source. It shows that the set follower of the shared SB2 and SB5 bootstrap sees 2.6 V from gate to source on every fired pulse, which the earlier figure over the three switches' gates did not reach. The repair of the bootstrap drivers is open in `signoff/pending`.
+The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, collapse, steady and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS by 20 to 30 mV sees 1.967 V, so that row stands open in `signoff/pending` with its three recorded attempts.
 
-The losses bench (`benches/losses.sp`) wires the five blocks as `spice/pigrail.spice` does, with each supply through its own ammeter. At slow_hot and 1.8 V (schematic) it gives the table below, whose efficiency equals the steady bench's figure.
+The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.spice` does, each supply through its own ammeter. At the corners' own input and 0.5 mA (schematic, before the 6 x 6 um kick and the lighter phase delay cells):
 
-| block | input power at 0.5 mA |
-|---|---|
-| pigrail_core, of which 450.8 uW reaches the load, 1.6 uW the divider and 89.4 uW is the ideal loss of a 3:5 stage | 657.6 uW |
-| pigrail_core beyond its ideal loss (drivers, bootstraps, bottom plates) | 115.8 uW |
-| pigrail_phase | 38.5 uW |
-| pigrail_comp | 6.5 uW |
-| pigrail_ctrl | 3.6 uW |
+| block | tt, 1.8 V | slow_hot, 1.7 V |
+|---|---|---|
+| pigrail_core | 634.8 uW | 668.7 uW |
+| of which beyond load, divider and the ideal loss of a 3:5 stage | 92.7 uW | 157.0 uW |
+| pigrail_phase | 34.2 uW | 33.5 uW |
+| pigrail_comp | 5.9 uW | 6.1 uW |
+| pigrail_comp of the limited supply | 6.2 uW | 4.6 uW |
+| pigrail_ctrl | 3.2 uW | 3.9 uW |
 
-The drawn core (`make layout`, `make layout-check`) is checked on the netlist before the resizing: Magic and the kit's KLayout deck report no DRC error, netgen matches 76 devices, and the planted layout fault is caught by LVS. Its own row reads 275 ohm at slow_hot on the extraction against 180 ohm, so it is not yet in the whole-circuit benches. The area is 244,250 um2 before the resizing and about 0.42 mm2 after it.
+The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, the planted layout fault is caught by LVS, and that configuration ends SIGNOFF PASS. Its area is 572,100 um2 (1417.5 x 403.6 um), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it.
 
 ![Layout of pigrail_core](doc/layout_core.png)
 
@@ -77,26 +78,27 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 
 | item | value |
 |---|---|
-| duty of phase A, phase B (slow_hot) | 0.333, 0.453 |
+| duty of phase A, phase B (slow_hot) | 0.328, 0.452 |
 | C1, C2, C3 | 44, 22, 22 units of 30 x 30 um cap_mim_m3_1, 70.75, 35.37, 35.37 pF at the low-capacitance corner |
-| SA1, SB2 (nfet, bootstrapped) | 41.44 um each, 35.1 ohm |
-| SB5 (nfet, bootstrapped) | 20.72 um, 70.3 ohm |
-| SA2, SA3 (nfet, VOUT to VIN drive) | 20.73 um each, 70.3 ohm |
-| SA4, SA5 (nfet) | 14.47 um each, 70.3 ohm |
-| SB1 (pfet) | 110.06 um, 35.1 ohm |
-| SB3, SB4 (pfet) | 55.03 um, 86.52 um, 70.3 ohm |
-| R_SSL, R_FSL, R_out | 90.5, 94.0, 130.5 ohm |
+| SA1, SB2 (nfet, bootstrapped) | 41.87 um each, 34.8 ohm |
+| SB5 (nfet, bootstrapped) | 20.94 um, 69.6 ohm |
+| SA2, SA3 (nfet, VOUT to VLIM drive) | 20.95 um each, 69.6 ohm |
+| SA4, SA5 (nfet, twice the balance) | 29.25 um each, 34.8 ohm |
+| SB1 (pfet) | 111.21 um, 34.8 ohm |
+| SB3, SB4 (pfet) | 55.61 um, 87.43 um, 69.6 ohm |
+| R_SSL, R_FSL, R_out | 90.5, 85.6, 124.5 ohm |
 
-The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 149 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (`signoff sim signoff/pigrail.toml rout --corner slow_hot --at vdd=1.65`, schematic), which the project row stage_impedance holds to 180 ohm. A first aim of 137 ohm read 154 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
+The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 116 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (`signoff sim signoff/pigrail.toml rout --corner slow_hot --at vdd=1.65`, schematic, earlier kick), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
 
-SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged to VIN while its switch is off, and a small latch and gate buffer between its plates drive the gate, so that no gate sees much more than VIN. SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VIN. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
+SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. A second pigrail_comp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less about 40 mV at full load. SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
 ### Control
 
 | block | function |
 |---|---|
 | pigrail_phase | buffers CLK into CKI, delays it by 1.3 to 1.8 ns into CKD (phase bench, schematic, fast to slow), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge |
-| pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.6 to 2.4 mV (comparator bench, schematic, slow to fast) |
+| pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.6 to 2.4 mV (comparator bench, schematic, slow to fast). A second instance regulates VLIM |
+| pigrail_limit | 1.46 Mohm res_high_po divider of VLIM, 3.91 to 1, with a 13 x 13 um MIM from VLIM to its tap |
 | pigrail_divider | 450 kohm res_high_po string with 15 tapered segments (8 mV a code, 0.836 to 0.956 V), 16 NMOS taps and a 1 pF speed-up capacitor from VOUT to FB |
 | pigrail_ctrl | SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd: FIRE register on CKD, one-hot tap decoder, the precharge state and a count of consecutive fired cycles |
 
