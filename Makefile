@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/pigrail_core.gds
 
-.PHONY: all startup deps ctrl sizing test signoff layout layout-png layout-check clean
+.PHONY: all startup deps ctrl sizing test signoff crossings layout layout-png layout-check clean
 
 all: startup
 
@@ -56,6 +56,31 @@ startup: ctrl build/deps.stamp
 
 test: ctrl sizing build/deps.stamp
 	$(PYTHON) -m pytest -q tests
+
+# crossings of the input range, temperature and process that the sign-off corners leave out, run
+# by hand and never by CI. Each corner's printout is kept as build/cross/CORNER_GROUP.txt beside
+# its run folder; a file already there is not run again unless a circuit or bench changed. The
+# whole-circuit benches run at the crossing's own temperature only, since the startup rows' list of
+# both ends would repeat one run and add the other end, which the sign-off corners already reach
+CROSS_CONFIG := crossings/pigrail_crossings.toml
+CROSS_CORNERS := slow_cold_high fast_hot_low fast_cold_high slow_passives_fast fast_passives_slow
+CROSS_BLOCKS := phase comp divider offset ron rout
+CROSS_CIRCUIT := startup steady
+CROSS_TEMP := import sys, tomllib; print(next(c['temp'] for c in tomllib.load(open('$(CROSS_CONFIG)', 'rb'))['corner'] if c['name'] == sys.argv[1]))
+CROSS_SOURCES := $(CROSS_CONFIG) $(CONFIG) signoff/pigrail.limits.toml $(wildcard spice/*.spice benches/*.sp benches/*.spice) pigrail/measure.py pigrail/stress.py
+
+crossings: $(foreach corner,$(CROSS_CORNERS),build/cross/$(corner)_blocks.txt build/cross/$(corner)_circuit.txt)
+	grep -h '^row ' $^
+
+build/cross/%_blocks.txt: $(CROSS_SOURCES) | build/ctrl/pigrail_ctrl.spice build/deps.stamp
+	mkdir -p build/cross
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BLOCKS) --corner $* -j 2 --out build/cross/$*_blocks > $@.tmp 2>&1
+	mv $@.tmp $@
+
+build/cross/%_circuit.txt: $(CROSS_SOURCES) | build/ctrl/pigrail_ctrl.spice build/deps.stamp
+	mkdir -p build/cross
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_CIRCUIT) --corner $* --at temp=$$($(PYTHON) -c "$(CROSS_TEMP)" $*) -j 2 --out build/cross/$*_circuit > $@.tmp 2>&1
+	mv $@.tmp $@
 
 # drawn core: the klayout.db script reads every size from the netlist. Its checks
 # (layout/pigrail_core.toml) are not part of make signoff until the extracted core meets its row
