@@ -72,7 +72,8 @@ The rows' own settings still apply at a crossing:
 - offset draws 16 mismatch samples with the sign-off's seeds. Every other bench runs without
   mismatch.
 
-Every figure below comes from the schematic with its estimated wire loads and the synthesised
+The runs were made on the circuit of commit af5fce3, before the bootstrap drivers' reset kick
+grew from 2.5 x 2.5 um to 6 x 6 um. Every figure below comes from the schematic with its estimated wire loads and the synthesised
 netlist of pigrail_ctrl. None comes from the model, which is not built yet, or from an
 extracted layout.
 

@@ -46,7 +46,7 @@ class Plan:
 # settling before a window may start. Every reading starts from the flying-capacitor state of
 # 0.5 mA, and at 0.2 mA the mean rose by 16 mV over the first 1.2 us at tt (burst periods of
 # 160 ns); at 0.05 mA a burst period is about 0.6 us
-PLANS = {LIGHT_MA: Plan(1.5e-6, 0.0, 4.5e-6), trim.LOAD_MA: Plan(1.4e-6, 0.5e-6, 3.5e-6), HEAVY_MA: Plan(0.7e-6, 0.3e-6, 2.0e-6)}
+PLANS = {LIGHT_MA: Plan(1.5e-6, 0.0, 7.0e-6), trim.LOAD_MA: Plan(1.4e-6, 0.5e-6, 3.5e-6), HEAVY_MA: Plan(0.7e-6, 0.3e-6, 2.0e-6)}
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|"

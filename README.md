@@ -27,7 +27,7 @@ The figures below come from single-bench runs of this version on the schematic w
 | trimmed error at 0.05 and 0.5 mA, trim_pass | +-15 mV, 1 | +1.1 to +3.1 mV, -3.2 to -2.1 mV, 2 of 2 passed | trim, tt, 2 samples, earlier kick | schematic |
 | untrimmed spread at code 8, 0.2 mA (reported) | none | -6.4 and +23.1 mV | trim, tt, 2 samples, earlier kick | schematic |
 | stage_impedance at 1.65 V (project row) | at most 180 ohm | 116 ohm | rout, slow_hot at 1.65 V, earlier kick | schematic |
-| core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 124.8 ohm at slow_hot, 60.6 ohm at slow | `signoff run signoff/pigrail_core.toml` | extracted |
+| core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 124.8 ohm at slow_hot; 60.6 ohm at slow, which is no impedance: the output rises above 0.6 VIN through SA2 and SA3 left on in phase B (listed as crossing_stage_cold) | `signoff run signoff/pigrail_core.toml` | extracted |
 | stress_steady, stress_startup (every MOS of the core) | at most 1.95 V | 1.926 V at fast, 1.932 V at fast and -20 C | steady, fast; startup, fast at -20 C | schematic |
 | stress_psrr | at most 1.95 V | 1.967 V at fast, open; 1.824 V at slow_hot | psrr, fast and slow_hot | schematic |
 | restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.908 V, 0.111 V, 1.933 V | restart, fast at -20 C, earlier kick | schematic |
