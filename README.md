@@ -24,8 +24,9 @@ The figures below come from single-bench runs of this version on the schematic w
 | 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.04 mV at fast, 1.17 mV at slow_hot | psrr, fast and slow_hot | schematic |
 | load_step | at most 50 mV | 10.1 mV | loadstep, tt, earlier kick | schematic |
 | no_load_current | at most 30 uA | 24.8 uA | noload, tt, earlier kick | schematic |
-| trimmed error at 0.05 and 0.5 mA, trim_pass | +-15 mV, 1 | +1.1 to +3.1 mV, -3.2 to -2.1 mV, 2 of 2 passed | trim, tt, 2 samples, earlier kick | schematic |
-| untrimmed spread at code 8, 0.2 mA (reported) | none | -6.4 and +23.1 mV | trim, tt, 2 samples, earlier kick | schematic |
+| trimmed_light, trimmed_heavy (4 samples a corner) | +-15 mV | -6.0 to +9.5 mV at 0.05 mA, -11.5 to +5.6 mV at 0.5 mA, worst at fast | trim of the clean-clone sign-off run of commit b7acd1b, tt, slow, slow_hot, fast | schematic |
+| trim_pass (project row, every sample) | 1 | 1 in 16 of 16 samples | trim of the same run | schematic |
+| untrimmed spread at code 8, 0.2 mA (reported) | none | -9.9 to +25.9 mV over 16 samples | trim of the same run | schematic |
 | stage_impedance at 1.65 V (project row) | at most 180 ohm | 116 ohm | rout, slow_hot at 1.65 V, earlier kick | schematic |
 | core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 124.8 ohm at slow_hot; 60.6 ohm at slow, which is no impedance: the output rises above 0.6 VIN through SA2 and SA3 left on in phase B (listed as crossing_stage_cold) | `signoff run signoff/pigrail_core.toml` | extracted |
 | stress_steady, stress_startup (every MOS of the core) | at most 1.95 V | 1.926 V at fast, 1.932 V at fast and -20 C | steady, fast; startup, fast at -20 C | schematic |
@@ -126,7 +127,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ## Cost
 
-The whole-circuit transients start from a near-regulated state (the cold-start bench excepted) and simulate 2 to 4.4 us each. At reltol = 1e-4 one microsecond of the whole circuit costs about 40 s of CPU on this machine. The longest single job is a trim sample, about 8 us of simulation in one ngspice session and 280 to 365 s of CPU at tt (trim bench records of this version). The sign-off run holds 16 trim samples, the startup bench at both temperature ends of every corner and 16 comparator offset samples; its spec check took 2064 s of wall time on 8 cores in a clean-clone run of .ci/run that shared the machine with other simulations, so the figure is an upper bound, and its CPU time was not recorded.
+The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each, at about 40 to 50 s of CPU a microsecond. A trim sample holds about 8 to 12 us of simulation in one ngspice session. The clean-clone run of `.ci/run` at commit 61094ba took 3330 s of wall time on 8 cores and 24,218 s (404 minutes) of CPU, under `/usr/bin/time`, and stopped before `signoff/pigrail_core.toml`, which took about 20 CPU minutes on its own. That is twice the 200 CPU minutes that CI aims at (listed as `ci_cost`). In the clean-clone run of commit b7acd1b, whose light-load trim readings may run to 7 us, the 16 trim samples alone took 371 minutes of CPU by the trim bench's own records.
 
 ## Reference
 
