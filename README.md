@@ -14,26 +14,26 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-The figures below come from single-bench runs of this version on the schematic with estimated wire loads (`signoff sim signoff/pigrail.toml BENCH --corner CORNER`, named by bench and corner), except where a row says extracted. A run marked earlier kick was made with the bootstrap drivers' 2.5 x 2.5 um reset kick, before it grew to 6 x 6 um for the extracted core. The sign-off run (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet. The whole-circuit benches still simulate the core's schematic, since one steady run on the extraction costs about four times the CPU (listed as `core_extracted_benches`).
+The figures below come from the clean-clone sign-off run of commit b7acd1b (`.ci/run`, which runs `signoff run signoff/pigrail.toml`) on the schematic with estimated wire loads, each giving the worst of the corners that its row names, except where a row says extracted. The sign-off run (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet. The whole-circuit benches still simulate the core's schematic, since one steady run on the extraction costs about four times the CPU (listed as `core_extracted_benches`).
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| regulates_typical, regulates (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.908 V at fast and -20 C, 0.899 V at slow_hot | startup, fast at -20 C, slow_hot at -20 and 85 C | schematic |
-| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.7 % at slow_hot, 66.1 % at tt, 65.0 % at fast | steady, slow_hot, tt and fast | schematic |
-| ripple at 0.5 mA | at most 40 mV | 23.2 mV at fast | steady, fast | schematic |
-| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.04 mV at fast, 1.17 mV at slow_hot | psrr, fast and slow_hot | schematic |
-| load_step | at most 50 mV | 10.1 mV | loadstep, tt, earlier kick | schematic |
-| no_load_current | at most 30 uA | 24.8 uA | noload, tt, earlier kick | schematic |
+| regulates_typical, regulates (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9038 V at tt, 0.8988 to 0.9066 V over the four corners | startup of the clean-clone sign-off run of commit b7acd1b | schematic |
+| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.7 % at slow_hot, up to 66.1 % | steady of the clean-clone sign-off run of commit b7acd1b | schematic |
+| ripple at 0.5 mA | at most 40 mV | 23.2 mV at fast, 12.3 mV least | steady of the clean-clone sign-off run of commit b7acd1b | schematic |
+| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.56 mV at tt, 1.04 mV least | psrr of the clean-clone sign-off run of commit b7acd1b | schematic |
+| load_step | at most 50 mV | 12.3 mV at fast | loadstep of the clean-clone sign-off run of commit b7acd1b | schematic |
+| no_load_current | at most 30 uA | 24.8 uA | noload of the clean-clone sign-off run of commit b7acd1b | schematic |
 | trimmed_light, trimmed_heavy (4 samples a corner) | +-15 mV | -6.0 to +9.5 mV at 0.05 mA, -11.5 to +5.6 mV at 0.5 mA, worst at fast | trim of the clean-clone sign-off run of commit b7acd1b, tt, slow, slow_hot, fast | schematic |
 | trim_pass (project row, every sample) | 1 | 1 in 16 of 16 samples | trim of the same run | schematic |
 | untrimmed spread at code 8, 0.2 mA (reported) | none | -9.9 to +25.9 mV over 16 samples | trim of the same run | schematic |
-| stage_impedance at 1.65 V (project row) | at most 180 ohm | 116 ohm | rout, slow_hot at 1.65 V, earlier kick | schematic |
+| stage_impedance at 1.65 V (project row) | at most 180 ohm | 136 ohm (116 ohm with the 2.5 x 2.5 um reset kick) | rout of the clean-clone sign-off run of commit b7acd1b, slow_hot at 1.65 V | schematic |
 | core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 124.8 ohm at slow_hot; 60.6 ohm at slow, which is no impedance: the output rises above 0.6 VIN through SA2 and SA3 left on in phase B (listed as crossing_stage_cold) | `signoff run signoff/pigrail_core.toml` | extracted |
-| stress_steady, stress_startup (every MOS of the core) | at most 1.95 V | 1.926 V at fast, 1.932 V at fast and -20 C | steady, fast; startup, fast at -20 C | schematic |
-| stress_psrr | at most 1.95 V | 1.967 V at fast, open; 1.824 V at slow_hot | psrr, fast and slow_hot | schematic |
-| restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.908 V, 0.111 V, 1.933 V | restart, fast at -20 C, earlier kick | schematic |
-| collapse_regulates, collapse_excursion, collapse_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.904 V, 0.139 V, 1.934 V | collapse, fast, earlier kick | schematic |
-| comp_offset_sigma (reported) | none | 7.5 mV, mean -1.9 mV | offset, tt, 16 samples, before this version | schematic |
+| stress_steady, stress_startup (every MOS of the core) | at most 1.95 V | 1.926 V at fast, 1.932 V at fast and -20 C | steady and startup of the clean-clone sign-off run of commit b7acd1b | schematic |
+| stress_psrr | at most 1.95 V | 1.967 V at fast, open; 1.847 V least | psrr of the clean-clone sign-off run of commit b7acd1b | schematic |
+| restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.883 to 0.908 V, 0.115 V, 1.933 V | restart of the clean-clone sign-off run of commit b7acd1b, tt, slow_hot and fast at -20 and 85 C | schematic |
+| collapse_regulates, collapse_excursion, collapse_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.891 to 0.905 V, 0.137 V, 1.931 V | collapse of the clean-clone sign-off run of commit b7acd1b | schematic |
+| comp_offset_sigma (reported) | none | 7.47 mV | offset of the clean-clone sign-off run of commit b7acd1b, tt, 16 samples | schematic |
 
 The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, collapse, steady and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS by 20 to 30 mV sees 1.967 V, so that row stands open in `signoff/pending` with its three recorded attempts.
 
@@ -89,7 +89,7 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 | SB3, SB4 (pfet) | 55.61 um, 87.43 um, 69.6 ohm |
 | R_SSL, R_FSL, R_out | 90.5, 85.6, 124.5 ohm |
 
-The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 116 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (`signoff sim signoff/pigrail.toml rout --corner slow_hot --at vdd=1.65`, schematic, earlier kick), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
+The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 136 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (rout of the clean-clone sign-off run of commit b7acd1b, schematic), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
 
 SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. A second pigrail_comp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less about 40 mV at full load. SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
@@ -127,7 +127,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ## Cost
 
-The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each, at about 40 to 50 s of CPU a microsecond. A trim sample holds about 8 to 12 us of simulation in one ngspice session. The clean-clone run of `.ci/run` at commit 61094ba took 3330 s of wall time on 8 cores and 24,218 s (404 minutes) of CPU, under `/usr/bin/time`, and stopped before `signoff/pigrail_core.toml`, which took about 20 CPU minutes on its own. That is twice the 200 CPU minutes that CI aims at (listed as `ci_cost`). In the clean-clone run of commit b7acd1b, whose light-load trim readings may run to 7 us, the 16 trim samples alone took 371 minutes of CPU by the trim bench's own records.
+The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each, at about 40 to 50 s of CPU a microsecond. A trim sample holds about 8 to 12 us of simulation in one ngspice session. The clean-clone run of `.ci/run` at commit b7acd1b, with the machine's other work stopped but for one crossings run at its start, took 3948 s of wall time on 8 cores and 26,397 s (440 minutes) of CPU under `/usr/bin/time`, including `signoff/pigrail_core.toml`. That is over twice the 200 CPU minutes that CI aims at (listed as `ci_cost`). The 16 trim samples alone took 371 minutes of CPU by the trim bench's own records. That run ended SIGNOFF OPEN on `signoff/pigrail.toml` and SIGNOFF PASS on `signoff/pigrail_core.toml`.
 
 ## Reference
 
