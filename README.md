@@ -37,7 +37,7 @@ The figures below come from the clean-clone sign-off run of commit b7acd1b (`.ci
 
 The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, collapse, steady and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS by 20 to 30 mV sees 1.967 V, so that row stands open in `signoff/pending` with its three recorded attempts.
 
-The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.spice` does, each supply through its own ammeter. At the corners' own input and 0.5 mA (schematic, before the 6 x 6 um kick and the lighter phase delay cells):
+The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.spice` does, each supply through its own ammeter. At the corners' own input and 0.5 mA (`signoff sim signoff/pigrail.toml losses --corner slow_hot,tt`, schematic, run before the 6 x 6 um kick and the lighter phase delay cells):
 
 | block | tt, 1.8 V | slow_hot, 1.7 V |
 |---|---|---|
@@ -48,7 +48,7 @@ The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.sp
 | pigrail_comp of the limited supply | 6.2 uW | 4.6 uW |
 | pigrail_ctrl | 3.2 uW | 3.9 uW |
 
-The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, the planted layout fault is caught by LVS, and that configuration ends SIGNOFF PASS. Its area is 572,100 um2 (1417.5 x 403.6 um), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it.
+The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, the planted layout fault is caught by LVS, and that configuration ended SIGNOFF PASS in the clean-clone sign-off run of commit b7acd1b, which gives its area as 572,100 um2 (1417.5 x 403.6 um), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it.
 
 ![Layout of pigrail_core](doc/layout_core.png)
 
@@ -91,13 +91,13 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 
 The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 136 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (rout of the clean-clone sign-off run of commit b7acd1b, schematic), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
 
-SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. A second pigrail_comp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less about 40 mV at full load. SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
+SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. A second pigrail_comp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less the pass device's drop (about 40 mV at full load by hand estimate). SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
 ### Control
 
 | block | function |
 |---|---|
-| pigrail_phase | buffers CLK into CKI, delays it by 1.3 to 1.8 ns into CKD (phase bench, schematic, fast to slow), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge |
+| pigrail_phase | buffers CLK into CKI, delays it by 1.4 to 2.2 ns into CKD (phase bench of the clean-clone sign-off run of commit b7acd1b, schematic, fast to slow_hot), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge |
 | pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.6 to 2.4 mV (comparator bench, schematic, slow to fast). A second instance regulates VLIM |
 | pigrail_limit | 1.46 Mohm res_high_po divider of VLIM, 3.91 to 1, with a 13 x 13 um MIM from VLIM to its tap |
 | pigrail_divider | 450 kohm res_high_po string with 15 tapered segments (8 mV a code, 0.836 to 0.956 V), 16 NMOS taps and a 1 pF speed-up capacitor from VOUT to FB |
