@@ -50,7 +50,7 @@ build/sizing/sizes.txt: benches/switch_ron.sp benches/phase.sp spice/pigrail_pha
 	cat $@
 
 # main job: the whole circuit's cold start at typical, with a plot of VOUT and the phases
-startup: ctrl build/deps.stamp
+startup: ctrl layout build/deps.stamp
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt | tee build/startup_tt.txt
 	$(PYTHON) -m pigrail.plots startup $(SIM).startup/spec/startup/tt/startup.dat build/startup_tt.png
 
@@ -84,7 +84,7 @@ build/cross/%_circuit.txt: $(CROSS_SOURCES) | build/ctrl/pigrail_ctrl.spice buil
 
 # drawn core: the klayout.db script reads every size from the netlist. signoff/pigrail_core.toml
 # checks it against the netlist without its estimated wire loads, which the drawn wiring replaces
-layout: $(CORE_GDS) build/layout/pigrail_core.spice
+layout: $(CORE_GDS) build/layout/pigrail_core.spice build/layout/pigrail_core.merged.spice
 
 build/layout/pigrail_core.spice: spice/pigrail_core.spice
 	mkdir -p build/layout
@@ -93,6 +93,12 @@ build/layout/pigrail_core.spice: spice/pigrail_core.spice
 $(CORE_GDS): layout/pigrail_core.py build/layout/pigrail_core.spice
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/pigrail_core.py build/layout/pigrail_core.spice $@
+
+# Magic's extraction with its parallel fingers merged, which the whole-circuit benches simulate;
+# signoff matches it against the schematic and Magic's own capacitance before each run
+build/layout/pigrail_core.merged.spice: $(CORE_GDS) build/layout/pigrail_core.spice pigrail/mergepar.py
+	$(SIGNOFF) extract signoff/pigrail_core.toml pigrail_core
+	$(PYTHON) -m pigrail.mergepar build/extracted/pigrail_core.spice $@
 
 layout-png: doc/layout_core.png
 
