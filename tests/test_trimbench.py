@@ -8,6 +8,8 @@ from pigrail import measure, trimbench
 
 T = measure.PERIOD
 HEADER_TEMP = 85.0
+# tap ratios of a string with 4.4 mV a code at FB
+STRING = tuple(0.5 + (8 - code) * 0.0044 / 0.9 for code in range(16))
 
 
 class FakeSession:
@@ -23,12 +25,16 @@ class FakeSession:
         self.moved = moved
         self.temp, self.stop, self.now, self.longest = HEADER_TEMP, math.inf, 0.0, 0.0
         self.commands = []
+        self.params = {"fbstart": fb, "vstart": 0.9, "code": 8}
 
     def command(self, text):
         self.commands.append(text)
         words = text.split()
         if text == "reset":
             self.temp = HEADER_TEMP
+        elif words[0] == "alterparam":
+            name, value = words[1].split("=")
+            self.params[name] = float(value)
         elif words[0] == "option":
             self.temp = float(words[1].split("=")[1])
         elif words[:3] == ["stop", "when", "time"]:
@@ -42,6 +48,17 @@ class FakeSession:
             self.write(words[1], words[2:])
         return []
 
+    def string(self, time):
+        """FB drifts towards tap 0 while reset holds it, as a first-order lag, and pulls tap 0 through its switch."""
+        fb, vout = self.params["fbstart"], self.params["vstart"]
+        free = STRING[0] * vout
+        drift = fb + (free - fb) * (1 - np.exp(-time / 200e-9))
+        tap0 = free + 0.9 * (drift - free)
+        columns = {"v(xdut.fb)": drift}
+        for code, ratio in enumerate(STRING):
+            columns[f"v(xdut.xdivider.tap{code})"] = ratio * vout + (tap0 - free) * ratio / STRING[0]
+        return columns
+
     def write(self, path, names):
         time = np.arange(0, self.now + 1e-13, 0.1e-9)
         cycle = (np.maximum(time - 2e-9, 0) // T).astype(int)
@@ -52,8 +69,9 @@ class FakeSession:
             low[time >= self.moved[0]] = self.moved[1]
         vout = low + self.step * (1 - (time % period) / period)
         thermometer = np.full_like(time, 1 + 0.01 * (self.temp - 27))
-        columns = {"v(vout)": vout, "v(xdut.fire)": fire, "v(xdut.fb)": np.full_like(time, self.fb),
-                   "i(vsupply)": np.full_like(time, -2e-4), "v(thermometer)": thermometer}
+        columns = {"v(vout)": vout, "v(xdut.fire)": fire, "i(vsupply)": np.full_like(time, -2e-4), "v(thermometer)": thermometer,
+                   "v(xdut.vlim)": np.full_like(time, 1.73), **{node: np.full_like(time, 0.5) for node in trimbench.FLYING}}
+        columns.update(self.string(time))
         with open(path, "w") as stream:
             stream.write(" ".join(["time", *names]) + "\n")
             for at, row in enumerate(time):
@@ -134,12 +152,13 @@ TESTER = trimbench.Plan(0.3e-6, 0.3e-6, 2e-6)
 def test_reading_stops_after_two_whole_bursts(tmp_path):
     session = FakeSession(every=7)
     found = trimbench.reading(session, tmp_path, "tester", 8, 0.2, 1.8, 27.0, TESTER)
-    # bursts start every 140 ns, and the first one after 0.3 us is at 420 ns
-    assert found.window == (pytest.approx(420e-9), pytest.approx(840e-9))
+    # bursts start every 140 ns, and the first one 0.3 us after the first burst is at 560 ns
+    assert found.window == (pytest.approx(560e-9), pytest.approx(980e-9))
     assert found.periods == 3
     assert found.mean == pytest.approx(0.905, abs=2e-5)
-    assert found.stop == pytest.approx(0.9e-6)
-    assert found.witness == (pytest.approx(0.45), pytest.approx(-2e-4))
+    # after the first 0.6 us the run skips ahead to two cycles past each burst that is due
+    assert found.stop == pytest.approx(1.02e-6)
+    assert found.witness[1] == pytest.approx(-2e-4)
     assert session.commands.index("reset") < session.commands.index("option temp=27.0")
     assert "alterparam code=8" in session.commands and "alterparam iload=0.0002" in session.commands
 
@@ -229,3 +248,87 @@ def test_session_raises_on_ngspice_errors():
     Library.status, session.exited = 0, 1
     with pytest.raises(trimbench.BenchError, match="exited"):
         session.command("run")
+
+
+def linear_probe(fb, keep=0.92, tap0=0.4839, ratio=0.5131, vout_release=0.896):
+    """A probe whose FB keeps `keep` of its start over the reset and drifts towards tap 0 for the rest."""
+    taps = tuple(tap0 * (1 - 0.0044 * code / 0.4839) for code in range(16))
+    return trimbench.Probe(fb, taps, 0.9, -2e-4, keep * fb + (1 - keep) * tap0, vout_release)
+
+
+def test_fb_start_puts_fb_on_the_ratio_at_the_release():
+    # keep * fb + (1 - keep) * tap0 = ratio * vout_release
+    for keep in (0.92, 0.8):
+        answer = (0.5131 * 0.896 - (1 - keep) * 0.4839) / keep
+        first, second = linear_probe(0.46, keep), linear_probe(0.45, keep)
+        assert trimbench.fb_start(first, second, 0.5131) == pytest.approx(answer, abs=1e-9)
+        assert trimbench.fb_start(second, first, 0.5131) == pytest.approx(answer, abs=1e-9)
+    # a higher ratio asks for a higher start, by the ratio's change over the share kept
+    higher = trimbench.fb_start(linear_probe(0.46), linear_probe(0.45), 0.5231)
+    assert higher - trimbench.fb_start(linear_probe(0.46), linear_probe(0.45), 0.5131) == pytest.approx(0.01 * 0.896 / 0.92)
+
+
+def test_fb_start_refuses_probes_that_do_not_fit():
+    assert trimbench.fb_start(linear_probe(0.45), linear_probe(0.45), 0.5) == 0.45
+    for keep in (-0.9, 0.2, 1.5):
+        with pytest.raises(trimbench.BenchError, match="release"):
+            trimbench.fb_start(linear_probe(0.46, keep), linear_probe(0.45, keep), 0.5131)
+
+
+def test_string_ratio_moves_by_the_taps():
+    found = linear_probe(0.45)
+    assert trimbench.string_ratio(8, None, found) == pytest.approx(0.5)
+    assert trimbench.string_ratio(0, None, found) == pytest.approx(0.45 / 0.836)
+
+    class Before:
+        code, ratio = 8, 0.4996
+
+    # the string falls by 4.4 mV a code from 0.4839 V at tap 0
+    assert trimbench.string_ratio(5, Before, found) == pytest.approx(0.4996 * (0.4839 - 0.022) / (0.4839 - 0.0352))
+    assert trimbench.string_ratio(11, Before, found) == pytest.approx(0.4996 * (0.4839 - 0.0484) / (0.4839 - 0.0352))
+    assert trimbench.string_ratio(8, Before, found) == pytest.approx(0.4996)
+
+
+def test_last_state_is_taken_before_the_last_burst(tmp_path):
+    path = tmp_path / "state.dat"
+    time = np.arange(0, 1.0001e-6, 1e-9)
+    columns = {"v(vout)": 0.9 + time, "v(xdut.fire)": np.zeros_like(time), "v(xdut.fb)": np.full_like(time, 0.45),
+               "i(vsupply)": np.full_like(time, -2e-4), "v(thermometer)": np.ones_like(time), "v(xdut.vlim)": 1.7 + time,
+               **{node: np.full_like(time, 0.1 * (at + 1)) for at, node in enumerate(trimbench.FLYING)}}
+    with open(path, "w") as stream:
+        stream.write(" ".join(["time", *trimbench.VECTORS]) + "\n")
+        for at, row in enumerate(time):
+            stream.write(" ".join(f"{value:.12e}" for value in [row, *(columns[name][at] for name in trimbench.VECTORS)]) + "\n")
+    state = trimbench.last_state(measure.load(path, list(trimbench.VECTORS)), (0.2e-6, 0.5e-6), 2.0)
+    assert state.vout == pytest.approx(0.9 + 0.499e-6, abs=1e-12)
+    assert state.vlim == pytest.approx(1.7 + 0.499e-6, abs=1e-12)
+    assert state.flying == pytest.approx((0.05, 0.1, 0.15, 0.2, 0.25, 0.3))
+
+
+def test_follow_on_starts_above_the_level_at_the_new_code():
+    before = trimbench.Reading(8, 0.2, 1.8, 27.0, 0.92, (0, 1e-6), 3, 1e-6, (0.45, -2e-4), 1.0,
+                               None, trimbench.Start(0.918, 1.731, (1, 0.5, 1, 0.7, 0.7, 0.5)), 0.46, 0.5, None, 0.46)
+    lower = trimbench.follow_on(before, 5, 0.2, 0.005)
+    # 3 codes of 8 mV down, the margin and 0.2 mA for 20 ns on 2.4 nF
+    assert lower.vout == pytest.approx(0.918 - 0.024 + 0.005 + 0.2e-3 * 20e-9 / 2.4e-9)
+    assert lower.vlim == 1.731
+    # C1's bottom plate follows 0.92 of the level's 24 mV fall, its top plate 0.15
+    assert lower.flying[1] == pytest.approx(0.5 - 0.92 * 0.024 / 1.8)
+    assert lower.flying[0] == pytest.approx(1 - 0.15 * 0.024 / 1.8)
+    higher = trimbench.follow_on(before, 11, 0.05, 0.015, same_supply=False)
+    assert higher.vout == pytest.approx(0.918 + 0.024 + 0.015 + 0.05e-3 * 20e-9 / 2.4e-9)
+    assert higher.vlim == trimbench.LIMIT_START
+    assert higher.flying == (1, 0.5, 1, 0.7, 0.7, 0.5)
+
+
+def test_a_following_reading_starts_from_the_one_before(tmp_path):
+    session = FakeSession(every=7)
+    first = trimbench.reading(session, tmp_path, "first", 8, 0.2, 1.8, 27.0, TESTER)
+    start = trimbench.follow_on(first, 5, 0.2, trimbench.MARGIN)
+    later = trimbench.reading(session, tmp_path, "later", 5, 0.2, 1.8, 27.0, TESTER, start=start, before=first)
+    assert later.start.vout == pytest.approx(first.last.vout - 0.024 + trimbench.MARGIN + 0.2e-3 * 20e-9 / 2.4e-9)
+    assert later.start.flying == pytest.approx([(0.5 - 0.024 * follow) / 1.8 for follow in trimbench.FLYING_FOLLOW])
+    # every parameter reaches ngspice as a plain number
+    values = [text.split("=", 1)[1] for text in session.commands if text.startswith("alterparam")]
+    assert all(re.fullmatch(r"-?[0-9.e+-]+", value) for value in values)
+    assert f"alterparam vstart={later.start.vout!r}" in session.commands

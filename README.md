@@ -123,7 +123,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ### Trim
 
-`pigrail/trim.py` is the production procedure. At 27 C, 1.8 V and 0.2 mA it reads the mean rail at code 8, sets code = 8 + round((0.900 V - V8) / 8 mV) within 0 to 15, and confirms with one more reading, which must lie within 5 mV of 0.900 V. The trim bench (`pigrail/trimbench.py`) runs it against the simulated circuit and then reads the mean at 0.05 and 0.5 mA at the corner's input and temperature, all in one ngspice session so that the mismatch draw holds. Every reading starts from the flying-capacitor state of 0.5 mA, and at 0.2 mA the mean rose by about 16 mV over the first 1.2 us at tt, so the tester's reading at 0.2 mA waits 1.4 us and averages whole burst periods over at least 0.5 us whose two halves agree within 1 mV. The earlier bench waited 0.5 us and accepted 2 mV, and so read up to about 10 mV low, which is why one code once seemed to move the rail by 10 mV.
+`pigrail/trim.py` is the production procedure. At 27 C, 1.8 V and 0.2 mA it reads the mean rail at code 8, sets code = 8 + round((0.900 V - V8) / 8 mV) within 0 to 15, and confirms with one more reading, which must lie within 5 mV of 0.900 V. The trim bench (`pigrail/trimbench.py`) runs it against the simulated circuit and then reads the mean at 0.05 and 0.5 mA at the corner's input and temperature, all in one ngspice session so that the mismatch draw holds. Each reading starts close to its own steady state (see the note "Trim readings that spent most of their time leaving the initial state"). FB's initial condition comes from two runs up to the release of reset, so that FB meets the string's ratio when the code's tap takes over, the flying capacitors and VLIM start from the reading before, and VOUT starts a few millivolts above the expected level. A reading at 0.2 mA waits 0.3 us after its first burst and averages whole burst periods over at least 0.5 us whose two halves agree within 1 mV, and one at 0.5 mA waits 0.2 us and averages at least 0.3 us. The heavy reading runs before the light one, which then takes its first two burst periods. The bench of the sign-off run of commit b7acd1b started every reading from one near-regulated state and so waited 1.4 us at 0.2 mA. An earlier one waited 0.5 us and accepted 2 mV, and so read up to about 10 mV low, which is why one code once seemed to move the rail by 10 mV.
 
 ## Cost
 
