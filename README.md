@@ -127,7 +127,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ## Cost
 
-The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each, at about 40 to 50 s of CPU a microsecond. A trim sample holds about 8 to 12 us of simulation in one ngspice session. The clean-clone run of `.ci/run` at commit b7acd1b, with no other simulation on the machine, took 3948 s of wall time on 8 cores and 26,397 s (440 minutes) of CPU under `/usr/bin/time`, including `signoff/pigrail_core.toml`. That is over twice the 200 CPU minutes that CI aims at (listed as `ci_cost`). The 16 trim samples alone took 371 minutes of CPU by the trim bench's own records. That run ended SIGNOFF OPEN on `signoff/pigrail.toml` and SIGNOFF PASS on `signoff/pigrail_core.toml`.
+The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each, at about 40 to 50 s of CPU a microsecond. A trim sample holds about 4.5 to 6 us of simulation in one ngspice session, since each reading starts near its own steady state. Run directly on the header and netlist of the sign-off run below, one sample cost 352 s of CPU at tt sample 1 and 453 s at fast sample 3, against 780 s and 672 s for the bench of commit b7acd1b run beside it on the same loaded machine (schematic). The clean-clone run of `.ci/run` at commit b7acd1b, with no other simulation on the machine, took 3948 s of wall time on 8 cores and 26,397 s (440 minutes) of CPU under `/usr/bin/time`, including `signoff/pigrail_core.toml`. That is over twice the 200 CPU minutes that CI aims at (listed as `ci_cost`). The 16 trim samples alone took 371 minutes of CPU by the trim bench's own records. That run ended SIGNOFF OPEN on `signoff/pigrail.toml` and SIGNOFF PASS on `signoff/pigrail_core.toml`.
 
 ## Reference
 
