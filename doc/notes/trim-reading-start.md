@@ -8,4 +8,4 @@ In the clean-clone sign-off run of commit b7acd1b each trim sample cost about 70
 
 The trim bench now computes each reading's start. FB's initial condition is found from two short runs up to the release of reset, so that FB meets the string's ratio when the code's tap takes over. The ratio is the design's for the first reading and the previous reading's measured FB over VOUT moved by the ratio of the two taps, which the string below tap 0 gives exactly. The flying-capacitor nodes and VLIM start from the previous reading's state before its last burst, the capacitor nodes moved by their measured share of the change in level, and VLIM starts below any limit where the input changes. VOUT starts a margin above the expected level, because a comparator that reads below at the first clock edge after reset keeps the precharge on for a cycle. The heavy reading runs before the light one, so that its many bursts set the capacitors at the corner's input and temperature, and the light reading may take its window from its first burst. Settling is counted from the first burst.
 
-With this start, the readings of tt sample 1 and fast sample 3 (trim bench on the header and netlist of that sign-off run, schematic) lie within 0.5 mV of the means of runs of 2.5 to 7 us from the old start, and the trim chooses the same codes. The exception is the heavy reading at fast sample 3, 1.0 mV below such a run, against 1.7 mV below for the bench before. There the burst pattern beats over about 1 us by some 2 mV, and a window of 0.3 us takes whichever part of the beat it meets. The light window at fast still needs two burst periods of about 1 us each.
+With this start, the readings of tt sample 1 and fast sample 3 (trim bench on the header and netlist of that sign-off run, schematic) lie within 0.5 mV of the means of runs of 2.5 to 7 us from the old start, and the trim chooses the same codes. The exception is the heavy reading at fast sample 3, 1.0 mV below such a run, against 1.7 mV below for the bench before. There the burst pattern beats over about 1 us by some 2 mV, and a window of 0.3 us takes whichever part of the beat it meets. At tt sample 2 the heavy level was still rising by about 0.2 mV every 0.4 us at the end of a 2.5 us run from the old start (-0.7 mV over its last three burst periods). The sign-off run's bench read -2.2 mV there and the new one reads -0.4 mV (`signoff sim signoff/pigrail.toml trim --corner tt --samples 2`, schematic). The light window at fast still needs two burst periods of about 1 us each.
