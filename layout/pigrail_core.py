@@ -307,14 +307,18 @@ def mim_item(top, bottom, w, l, layer):
 
 def gap(a, b):
     """Room between the boxes of two neighbours in a row: n-wells of one net merge, wells of two
-    nets keep 1.27 um apart, an n-well keeps 0.34 um from n diffusion, implants abut."""
+    nets keep 1.27 um apart, an n-well keeps 0.34 um from n diffusion, implants abut but for
+    nmos lines of two threshold flavours."""
     if a[0] == b[0] == "p":
         return -0.2 if a == b else 1.3
     if "block" in (a[0], b[0]):
         return 1.5
     if "mim" in (a[0], b[0]):
         return 0.6
-    return 0.3 if a[0] != b[0] else 0.0
+    if a[0] != b[0]:
+        return 0.3
+    # their end taps' implants, of unequal heights, would meet corner to corner
+    return 0.0 if a == b else 0.4
 
 
 class Part:

@@ -25,6 +25,10 @@ xsetupc ZB VDD zu VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xrstp RST SET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstn RST SET B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset ZB RST B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* finishes the reset: once the kick has lifted Z towards T its drive is about VDD, where xreset
+* has only VDD - B and left ZB near B + |Vtp| for 5 ns at ss and cold on the extraction. 2 um
+* adds about 3 fF to Z against the kick's 75 fF
+xzreset ZB Z B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast reset from ground; the pmos on B stops ZB at about B + |Vtp| and the middle nfet
 * keeps the lower one within VDD while ZB sits at T
@@ -74,6 +78,10 @@ xa1n na1 PHA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xa2p ga45 na1 VLIM VIN sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 xa2n ga45 na1 VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xa23 VLIM VOUT VSS na1 ga23 pigrail_shift
+* the shifter's pull-down has only VLIM - VOUT of drive and left SA2 and SA3 on into phase B at
+* ss and cold. This one pulls their gates to C1 bottom, about 0.2 VIN in the dead time, and follows
+* it up to VOUT in phase B; 8 um takes them from VLIM to 0.5 V in the 1 ns dead time
+xa23dn ga23 na1 c1b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * phase B drivers from VLIM, SB1, SB3 and SB4 gates active low. SB1 and SB3 keep 0.19 V of
 * gate-source below their threshold at 1.95 V, which leaves them under a microampere at ff and hot
