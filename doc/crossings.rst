@@ -309,7 +309,12 @@ input draws about 3 mA. The closed loop keeps VOUT near its threshold, and at 1.
 1.76 V) the startup run of this crossing holds SA2's and SA3's gates within 0.23 V of VOUT in
 phase B, so the whole-circuit benches regulate. The stage_impedance row is held at slow_hot
 only, where the lvt threshold is lower, and the crossing at ss and 85 C reads 121 ohm. The miss
-is not mended in this version and stays open, to be listed in ``signoff/pending``.
+was mended after these runs by a second pull-down of the gates of SA2 and SA3 to C1 bottom
+(xa23dn) and a Z-driven finish of the bootstrap's reset (xzreset). The stage bench at
+slow_cold_high then reads 119.3 ohm (``signoff sim crossings/pigrail_crossings.toml rout --corner
+slow_cold_high``, schematic); the design note "SA2 and SA3 stay on in phase B when the output is
+high and cold" gives the runs, and the extracted core's figure at slow stays open in
+``signoff/pending``.
 
 Near limits
 -----------

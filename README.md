@@ -16,6 +16,8 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 The figures below come from the clean-clone sign-off run of commit b7acd1b (`.ci/run`, which runs `signoff run signoff/pigrail.toml`) on the schematic with estimated wire loads, each giving the worst of the corners that its row names, except where a row says extracted. The sign-off run (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet. The whole-circuit benches still simulate the core's schematic, since one steady run on the extraction costs about four times the CPU (listed as `core_extracted_benches`).
 
+The pull-down of SA2's and SA3's gates to C1 bottom (xa23dn) and the Z-driven finish of the bootstrap reset (xzreset) came after that run. The rows that name them were rerun with them. Of the others only steady at slow_hot (1.8 V) and fast, and startup at fast and -20 C, were rerun, on the schematic: 63.75 % efficiency at slow_hot as before, ripple 27.9 mV at fast, and a largest stress of 1.932 V on both, at xlimp's gate-source as before.
+
 | row | limit | figure | run | source |
 |---|---|---|---|---|
 | regulates_typical, regulates (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9038 V at tt, 0.8988 to 0.9066 V over the four corners | startup of the clean-clone sign-off run of commit b7acd1b | schematic |
@@ -27,8 +29,8 @@ The figures below come from the clean-clone sign-off run of commit b7acd1b (`.ci
 | trimmed_light, trimmed_heavy (4 samples a corner) | +-15 mV | -6.0 to +9.5 mV at 0.05 mA, -11.5 to +5.6 mV at 0.5 mA, worst at fast | trim of the clean-clone sign-off run of commit b7acd1b, tt, slow, slow_hot, fast | schematic |
 | trim_pass (project row, every sample) | 1 | 1 in 16 of 16 samples | trim of the same run | schematic |
 | untrimmed spread at code 8, 0.2 mA (reported) | none | -9.9 to +25.9 mV over 16 samples | trim of the same run | schematic |
-| stage_impedance at 1.65 V (project row) | at most 180 ohm | 136 ohm (116 ohm with the 2.5 x 2.5 um reset kick) | rout of the clean-clone sign-off run of commit b7acd1b, slow_hot at 1.65 V | schematic |
-| core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 124.8 ohm at slow_hot; 60.6 ohm at slow, which is no impedance: the output rises above 0.6 VIN through SA2 and SA3 left on in phase B (listed as crossing_stage_cold) | `signoff run signoff/pigrail_core.toml` | extracted |
+| stage_impedance at 1.65 V (project row) | at most 180 ohm | 135.6 ohm at slow_hot, 119.3 ohm at slow | `signoff sim signoff/pigrail.toml rout --corner slow,slow_hot` with xa23dn and xzreset, at 1.65 V | schematic |
+| core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 128.8 ohm at slow_hot, 114.1 ohm at fast, 100.9 ohm at tt; 112.4 ohm at slow, which is no clean impedance, since SA1's gate still falls about 3.5 ns into phase B (listed as crossing_stage_cold) | `signoff run signoff/pigrail_core.toml` with xa23dn and xzreset | extracted |
 | stress_steady, stress_startup (every MOS of the core) | at most 1.95 V | 1.926 V at fast, 1.932 V at fast and -20 C | steady and startup of the clean-clone sign-off run of commit b7acd1b | schematic |
 | stress_psrr | at most 1.95 V | 1.967 V at fast, open; 1.847 V least | psrr of the clean-clone sign-off run of commit b7acd1b | schematic |
 | restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.883 to 0.908 V, 0.115 V, 1.933 V | restart of the clean-clone sign-off run of commit b7acd1b, tt, slow_hot and fast at -20 and 85 C | schematic |
@@ -48,7 +50,7 @@ The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.sp
 | pigrail_comp of the limited supply | 6.2 uW | 4.6 uW |
 | pigrail_ctrl | 3.2 uW | 3.9 uW |
 
-The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, the planted layout fault is caught by LVS, and that configuration ended SIGNOFF PASS in the clean-clone sign-off run of commit b7acd1b, which gives its area as 572,100 um2 (1417.5 x 403.6 um), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it.
+The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, the planted layout fault is caught by LVS, and that configuration ended SIGNOFF PASS in the clean-clone sign-off run of commit b7acd1b, which gave its area as 572,100 um2 (1417.5 x 403.6 um). With xa23dn and xzreset it ends SIGNOFF PASS again at 570,260 um2 (1417.5 x 402.3 um, `signoff run signoff/pigrail_core.toml`), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it.
 
 ![Layout of pigrail_core](doc/layout_core.png)
 
@@ -89,7 +91,7 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 | SB3, SB4 (pfet) | 55.61 um, 87.43 um, 69.6 ohm |
 | R_SSL, R_FSL, R_out | 90.5, 85.6, 124.5 ohm |
 
-The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 136 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (rout of the clean-clone sign-off run of commit b7acd1b, schematic), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
+The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 135.6 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (`signoff sim signoff/pigrail.toml rout --corner slow_hot` with xa23dn and xzreset, schematic; 136 ohm before them, when SA2 and SA3 still conducted early in phase B), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
 
 SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. A second pigrail_comp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less the pass device's drop (about 40 mV at full load by hand estimate). SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
