@@ -126,8 +126,9 @@ test or run that covers it.
    * - R15. Decap under the array raises the bottom plates' parasitic to 1.6 % of C_tot.
      - serious
      - The layout script places the decap beside the array, never under it.
-     - layout/pigrail_core.py; the whole circuit on the extraction is not run in CI (listed as
-       pending)
+     - layout/pigrail_core.py; every whole-circuit bench runs on the extracted core. Its
+       efficiency there (60.7 % at tt, 56.9 % at slow_hot) misses the row, from the drawn wiring
+       of the drivers and bootstraps (open, with its note)
    * - R16. A bootstrap charged to VIN reaches 1.95 V at the psrr bench's crest.
      - serious
      - Each bootstrap charges from the limited supply. At the fast corner's crest VIN itself
