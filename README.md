@@ -14,7 +14,7 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of commit b7acd1b (`.ci/run`, which runs `signoff run signoff/pigrail.toml`) on the schematic with estimated wire loads, each giving the worst of the corners that its row names, except where a row says extracted. The sign-off run (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet. Since the commit after it, every whole-circuit bench simulates the drawn core, extracted by Magic with capacitance only. Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `make layout`) merges every group of parallel fingers into one instance with m, which signoff matches against the schematic and Magic's own capacitance before each run, so that a whole-circuit run costs about 1.3 times the schematic's CPU rather than four times. On the extraction the efficiency row misses at every corner measured so far (60.7 % at tt, 56.9 % at slow_hot, `signoff sim signoff/pigrail.toml steady`), and one_pulse_bursts reads 2 at slow_hot and 1.7 V. Both stand open in `signoff/pending`.
+The figures below come from the clean-clone sign-off run of commit b7acd1b (`.ci/run`, which runs `signoff run signoff/pigrail.toml`) on the schematic with estimated wire loads, each giving the worst of the corners that its row names, except where a row says extracted. The sign-off run (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet. Since the commit after it, every whole-circuit bench simulates the drawn core, extracted by Magic with capacitance only. Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `make layout`) merges every group of parallel fingers into one instance with m, which signoff matches against the schematic and Magic's own capacitance before each run, so that a whole-circuit run costs about 1.3 times the schematic's CPU rather than four times. On the extraction the efficiency row misses at every corner measured so far (60.7 % at tt, 56.9 % at slow_hot, `signoff sim signoff/pigrail.toml steady`), and it stands open in `signoff/pending`.
 
 The pull-down of SA2's and SA3's gates to C1 bottom (xa23dn) and the Z-driven finish of the bootstrap reset (xzreset) came after that run. The rows that name them were rerun with them. Of the others only steady at slow_hot (1.8 V) and fast, and startup at fast and -20 C, were rerun, on the schematic: 63.75 % efficiency at slow_hot as before, ripple 27.9 mV at fast, and a largest stress of 1.932 V on both, at xlimp's gate-source as before.
 

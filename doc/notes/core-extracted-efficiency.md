@@ -18,6 +18,6 @@ The loss is plain switched charge. The pulse rate is the same in every case (13.
 
 A late turn-off of SA1 was suspected first. On the extraction SA1's boosted gate takes about 1 ns longer to fall at the end of phase A, and SB1 turns on 0.5 to 1 ns after PHA falls, which shows as a 13 mA input spike. Delaying SB1's turn-on by lengthening the pull-down of nb1 (0.42 um wide and 1, 2 and 3 um long) removed the spike but gave 62.0 %, 61.9 % and 60.5 %, because the shorter phase B moved less charge a pulse and the loop fired more often (15.9 fired cycles a microsecond at 2 um). That change was not kept.
 
-With xa23dn and xzreset added (the note on the SA2 and SA3 gates at slow and cold), the layout script placed the driver corner afresh, and the same bench reads 60.7 % at tt and 56.9 % at slow_hot. At slow_hot and its own 1.7 V the extracted stage now and then needs two pulses in a row (one_pulse_bursts reads 2). Taking the two new devices out of that extracted netlist again gave 2, and either device alone gave 1, so the burst row sits on its edge there rather than failing through either device.
+With xa23dn and xzreset added (the note on the SA2 and SA3 gates at slow and cold), the layout script placed the driver corner afresh, and the same bench reads 60.7 % at tt and 56.9 % at slow_hot. At slow_hot and its own 1.7 V the extracted stage now and then needs two pulses in a row (a burst of 2, where the one-pulse row, which runs at tt and fast, allows several by design). Taking the two new devices out of that extracted netlist again gave 2, and either device alone gave 1, so the burst length there sits on its edge rather than following either device.
 
 The fix is in the layout of the driver and bootstrap corner: shorter gate and bootstrap routes on upper metal, away from VSS straps, and the two bootstrap capacitors' top plates kept off the substrate. It is not made in this version, so the efficiency row stands open in `signoff/pending` with these figures.
