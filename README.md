@@ -14,30 +14,39 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-The figures below come from the clean-clone sign-off run of commit b7acd1b (`.ci/run`, which runs `signoff run signoff/pigrail.toml`) on the schematic with estimated wire loads, each giving the worst of the corners that its row names, except where a row says extracted. The sign-off run (`signoff run signoff/pigrail.toml`, as CI runs it) records every row at every corner in build/signoff/pigrail/spec/table.md, and the rows that it leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet. Since the commit after it, every whole-circuit bench simulates the drawn core, extracted by Magic with capacitance only. Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `make layout`) merges every group of parallel fingers into one instance with m, which signoff matches against the schematic and Magic's own capacitance before each run, so that a whole-circuit run costs about 1.3 times the schematic's CPU rather than four times. On the extraction the efficiency row misses at every corner measured so far (60.7 % at tt, 56.9 % at slow_hot, `signoff sim signoff/pigrail.toml steady`), and it stands open in `signoff/pending`.
+Two clean-clone sign-off runs (`.ci/run`, which runs `signoff run` on each configuration) give the figures below. The schematic column is the run of commit b7acd1b, on pigrail_core's schematic with estimated wire loads and before xa23dn and xzreset. The extracted column is the run of commit b073f38, where every whole-circuit bench simulates the drawn core extracted by Magic with capacitance only and the other blocks (phase, comparators, limiter, divider and the synthesised control) from their schematics. Each cell gives the range over the corners that its row names, with the corner of the worst figure. Every row at every corner is in build/signoff/pigrail/spec/table.md of a run, and the rows that a run leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet.
 
-The pull-down of SA2's and SA3's gates to C1 bottom (xa23dn) and the Z-driven finish of the bootstrap reset (xzreset) came after that run. The rows that name them were rerun with them. Of the others only steady at slow_hot (1.8 V) and fast, and startup at fast and -20 C, were rerun, on the schematic: 63.75 % efficiency at slow_hot as before, ripple 27.9 mV at fast, and a largest stress of 1.932 V on both, at xlimp's gate-source as before.
+Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `make layout`) merges each group of parallel fingers into one instance with m. signoff matches that netlist against the schematic and Magic's own capacitance before each run, and a whole-circuit run then costs about 1.3 times the schematic's CPU rather than four times.
 
-| row | limit | figure | run | source |
-|---|---|---|---|---|
-| regulates_typical, regulates (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9038 V at tt, 0.8988 to 0.9066 V over the four corners | startup of the clean-clone sign-off run of commit b7acd1b | schematic |
-| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.7 % at slow_hot, up to 66.1 % | steady of the clean-clone sign-off run of commit b7acd1b | schematic |
-| ripple at 0.5 mA | at most 40 mV | 23.2 mV at fast, 12.3 mV least | steady of the clean-clone sign-off run of commit b7acd1b | schematic |
-| 1 MHz output for 50 mV at 1 MHz on VIN | at most 5 mV | 1.56 mV at tt, 1.04 mV least | psrr of the clean-clone sign-off run of commit b7acd1b | schematic |
-| load_step | at most 50 mV | 12.3 mV at fast | loadstep of the clean-clone sign-off run of commit b7acd1b | schematic |
-| no_load_current | at most 30 uA | 24.8 uA | noload of the clean-clone sign-off run of commit b7acd1b | schematic |
-| trimmed_light, trimmed_heavy (4 samples a corner) | +-15 mV | -6.0 to +9.5 mV at 0.05 mA, -11.5 to +5.6 mV at 0.5 mA, worst at fast | trim of the clean-clone sign-off run of commit b7acd1b, tt, slow, slow_hot, fast | schematic |
-| trim_pass (project row, every sample) | 1 | 1 in 16 of 16 samples | trim of the same run | schematic |
-| untrimmed spread at code 8, 0.2 mA (reported) | none | -9.9 to +25.9 mV over 16 samples | trim of the same run | schematic |
-| stage_impedance at 1.65 V (project row) | at most 180 ohm | 135.6 ohm at slow_hot, 119.3 ohm at slow | `signoff sim signoff/pigrail.toml rout --corner slow,slow_hot` with xa23dn and xzreset, at 1.65 V | schematic |
-| core_impedance at 1.65 V (project row, the core alone) | at most 180 ohm | 128.8 ohm at slow_hot, 114.1 ohm at fast, 100.9 ohm at tt; 112.4 ohm at slow, which is no clean impedance, since SA1's gate still falls about 3.5 ns into phase B (listed as crossing_stage_cold) | `signoff run signoff/pigrail_core.toml` with xa23dn and xzreset | extracted |
-| stress_steady, stress_startup (every MOS of the core) | at most 1.95 V | 1.926 V at fast, 1.932 V at fast and -20 C | steady and startup of the clean-clone sign-off run of commit b7acd1b | schematic |
-| stress_psrr | at most 1.95 V | 1.967 V at fast, open; 1.847 V least | psrr of the clean-clone sign-off run of commit b7acd1b | schematic |
-| restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.883 to 0.908 V, 0.115 V, 1.933 V | restart of the clean-clone sign-off run of commit b7acd1b, tt, slow_hot and fast at -20 and 85 C | schematic |
-| collapse_regulates, collapse_excursion, collapse_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.891 to 0.905 V, 0.137 V, 1.931 V | collapse of the clean-clone sign-off run of commit b7acd1b | schematic |
-| comp_offset_sigma (reported) | none | 7.47 mV | offset of the clean-clone sign-off run of commit b7acd1b, tt, 16 samples | schematic |
+| row | limit | schematic, run of b7acd1b | extracted core, run of b073f38 |
+|---|---|---|---|
+| regulates_typical (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9038 V at tt | 0.9042 V at tt |
+| regulates | 0.85 to 0.95 V | 0.8988 (slow_hot) to 0.9066 V (fast) | 0.8991 (slow_hot) to 0.9059 V (fast) |
+| efficiency at 0.5 mA, 1.8 V | at least 62 % | 63.7 % (slow_hot) to 66.1 % | 56.9 % (slow_hot) to 60.7 % (tt), open |
+| ripple at 0.5 mA | at most 40 mV | 12.3 to 23.2 mV (fast) | 15.3 to 27.8 mV (fast) |
+| supply_rejection, 1 MHz output for 50 mV on VIN | at most 5 mV | 1.04 to 1.56 mV (tt) | 0.45 to 1.19 mV (tt) |
+| load_step | at most 50 mV | 7.7 to 12.3 mV (fast) | 6.2 to 9.9 mV (tt) |
+| no_load_current (tt, 27 C) | at most 30 uA | 24.8 uA | 24.7 uA |
+| trimmed_light (4 samples a corner) | +-15 mV | -6.0 to +9.5 mV (fast) | -4.5 to +6.4 mV (fast) |
+| trimmed_heavy (4 samples a corner) | +-15 mV | -11.5 (fast) to +5.6 mV | -9.8 (slow_hot) to +3.3 mV |
+| trim_pass (project row, every sample) | 1 | 1 in 16 of 16 | 1 in 16 of 16 |
+| untrimmed spread at code 8, 0.2 mA (reported) | none | -9.9 to +25.9 mV | +2.8 to +26.3 mV |
+| one_pulse_bursts (project row, tt and fast) | at most 1 | 1 | 1 |
+| stage_impedance at 1.65 V (project row, slow_hot) | at most 180 ohm | 136 ohm | 122.2 ohm |
+| stress_startup (every MOS of the core, -20 and 85 C) | at most 1.95 V | 1.932 V (fast, -20 C) | 1.930 V (fast, -20 C) |
+| stress_steady | at most 1.95 V | 1.926 V (fast) | 1.928 V (fast) |
+| stress_psrr | at most 1.95 V | 1.967 V (fast), open | 1.970 V (fast), open |
+| rail_excursion (cold start) | at most 0.3 V | 0.121 V (tt, 85 C) | 0.095 V (fast, 85 C) |
+| restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.883 to 0.908 V, 0.115 V, 1.933 V | 0.890 to 0.909 V, 0.097 V, 1.936 V (fast, -20 C) |
+| collapse_regulates, collapse_excursion, collapse_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.891 to 0.905 V, 0.137 V, 1.931 V | 0.894 to 0.903 V, 0.113 V, 1.926 V |
+| skipped_cycle_runt (phase bench) | at most 0.2 V | 0.55 mV (fast) | 0.55 mV (fast, block bench) |
+| comp_offset_sigma (reported, 16 samples at tt) | none | 7.47 mV | 7.47 mV (block bench) |
 
-The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, collapse, steady and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS by 20 to 30 mV sees 1.967 V, so that row stands open in `signoff/pending` with its three recorded attempts.
+The drawn core alone (signoff/pigrail_core.toml, row core_impedance at 1.65 V, at most 180 ohm) read 128.8 ohm at slow_hot, 114.1 ohm at fast and 100.9 ohm at tt with xa23dn and xzreset (`signoff run signoff/pigrail_core.toml`, extracted). At slow it reads 112.4 ohm, which is no clean impedance, since SA1's boosted gate still falls about 3.5 ns into phase B (listed as crossing_stage_cold).
+
+The efficiency row misses at every corner on the extraction. The drawn wiring of the drivers and bootstraps, whose nets swing near or above VIN in every fired cycle, costs about 4.5 points at tt, and the row stands open in `signoff/pending` (note "Efficiency lost to the drawn wiring of the drivers and bootstraps"). At slow_hot and 1.7 V the extracted stage sometimes fires two cycles in a row, which the one-pulse row, held at tt and fast, allows at the slow corners by design.
+
+The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, collapse, steady and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS by 20 to 30 mV sees 1.967 V on the schematic and 1.970 V on the extraction, so that row stands open in `signoff/pending` with its three recorded attempts.
 
 The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.spice` does, each supply through its own ammeter. At the corners' own input and 0.5 mA (`signoff sim signoff/pigrail.toml losses --corner slow_hot,tt`, schematic, run before the 6 x 6 um kick and the lighter phase delay cells):
 
@@ -129,7 +138,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ## Cost
 
-The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each, at about 40 to 50 s of CPU a microsecond. A trim sample holds about 4.5 to 6 us of simulation in one ngspice session, since each reading starts near its own steady state. Run directly on the header and netlist of the sign-off run below, one sample cost 352 s of CPU at tt sample 1 and 453 s at fast sample 3, against 780 s and 672 s for the bench of commit b7acd1b run beside it on the same loaded machine (schematic). The clean-clone run of `.ci/run` at commit b7acd1b, with no other simulation on the machine, took 3948 s of wall time on 8 cores and 26,397 s (440 minutes) of CPU under `/usr/bin/time`, including `signoff/pigrail_core.toml`. That is over twice the 200 CPU minutes that CI aims at (listed as `ci_cost`). The 16 trim samples alone took 371 minutes of CPU by the trim bench's own records. That run ended SIGNOFF OPEN on `signoff/pigrail.toml` and SIGNOFF PASS on `signoff/pigrail_core.toml`.
+The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each. A trim sample holds about 4.5 to 6 us of simulation in one ngspice session, since each reading starts near its own steady state. In the clean-clone run of `.ci/run` at commit b073f38, on 8 cores with the core extracted, the spec check of `signoff/pigrail.toml` took 2808 s of wall time and the 16 trim samples 108.6 minutes of CPU by the trim bench's own records. The run of commit cb4c56d, with the same circuit, stopped after `signoff/pigrail.toml` and used 17,463 s (291 minutes) of CPU under `/usr/bin/time` in 2549 s of wall time, over the 200 CPU minutes that CI aims at (listed as `ci_cost`). The run of commit b7acd1b, on the schematic with the older trim bench, used 440 minutes.
 
 ## Reference
 
