@@ -14,7 +14,7 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-Two clean-clone sign-off runs (`.ci/run`, which runs `signoff run` on each configuration) give the figures below. The schematic column is the run of commit b7acd1b, on pigrail_core's schematic with estimated wire loads and before xa23dn and xzreset. The extracted column is the run of commit b073f38, where every whole-circuit bench simulates the drawn core extracted by Magic with capacitance only and the other blocks (phase, comparators, limiter, divider and the synthesised control) from their schematics. Each cell gives the range over the corners that its row names, with the corner of the worst figure. Every row at every corner is in build/signoff/pigrail/spec/table.md of a run, and the rows that a run leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet.
+Two clean-clone sign-off runs (`.ci/run`, which runs `signoff run` on each configuration) give the figures below. The schematic column is the run of commit b7acd1b, on pigrail_core's schematic with estimated wire loads and before xa23dn and xzreset. The extracted column is the run of commit b073f38 (its `signoff/pigrail.toml` part, which ended SIGNOFF OPEN; the core's own configuration failed there on the planted fault's build), where every whole-circuit bench simulates the drawn core extracted by Magic with capacitance only and the other blocks (phase, comparators, limiter, divider and the synthesised control) from their schematics. Each cell gives the range over the corners that its row names, with the corner of the worst figure. Every row at every corner is in build/signoff/pigrail/spec/table.md of a run, and the rows that a run leaves open stand in `signoff/pending`. No figure comes from the model, which is not built yet.
 
 Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `make layout`) merges each group of parallel fingers into one instance with m. signoff matches that netlist against the schematic and Magic's own capacitance before each run, and a whole-circuit run then costs about 1.3 times the schematic's CPU rather than four times.
 
@@ -138,7 +138,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ## Cost
 
-The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each. A trim sample holds about 4.5 to 6 us of simulation in one ngspice session, since each reading starts near its own steady state. In the clean-clone run of `.ci/run` at commit b073f38, on 8 cores with the core extracted, the spec check of `signoff/pigrail.toml` took 2808 s of wall time and the 16 trim samples 108.6 minutes of CPU by the trim bench's own records. The run of commit cb4c56d, with the same circuit, stopped after `signoff/pigrail.toml` and used 17,463 s (291 minutes) of CPU under `/usr/bin/time` in 2549 s of wall time, over the 200 CPU minutes that CI aims at (listed as `ci_cost`). The run of commit b7acd1b, on the schematic with the older trim bench, used 440 minutes.
+The whole-circuit transients start from a near-regulated state (the cold-start, restart and collapse benches excepted) and simulate 1.4 to 4.4 us each. A trim sample holds about 4.5 to 6 us of simulation in one ngspice session, since each reading starts near its own steady state. In the clean-clone run of `.ci/run` at commit b073f38, on 8 cores with the core extracted, the whole run took 3954 s of wall time and 24,341 s (406 minutes) of user CPU under `/usr/bin/time`, and the 16 trim samples 108.6 minutes of CPU by the trim bench's own records. That is over the 200 CPU minutes that CI aims at (listed as `ci_cost`). That run ended SIGNOFF OPEN on `signoff/pigrail.toml` and SIGNOFF FAIL on `signoff/pigrail_core.toml`, whose planted layout fault could not be built (mended in the next commits, not yet rerun). The run of commit b7acd1b, on the schematic with the older trim bench, used 440 minutes.
 
 ## Reference
 
