@@ -226,8 +226,8 @@ FLYING = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b")
 
 
 def rail_excursion(columns):
-    """How far any flying-capacitor node goes below VSS or above VIN."""
-    return max(max(float(-columns[node].min()), float(columns[node].max() - columns["vin"].max())) for node in FLYING)
+    """How far any flying-capacitor node goes below VSS or above VIN at the same instant."""
+    return max(max(float(-columns[node].min()), float((columns[node] - columns["vin"]).max())) for node in FLYING)
 
 
 def core_columns(columns):
@@ -259,14 +259,14 @@ def _print(pairs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pigrail.measure")
-    parser.add_argument("kind", choices=["steady", "startup", "restart", "psrr", "loadstep", "noload", "losses"])
+    parser.add_argument("kind", choices=["steady", "startup", "restart", "powerup", "psrr", "loadstep", "noload", "losses"])
     parser.add_argument("data")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--settle", type=float, default=0.0)
     parser.add_argument("--step", type=float)
     parser.add_argument("--stress", metavar="NETLIST", help="the core's schematic, for the stress of every MOS")
     args = parser.parse_args(argv)
-    if args.kind in ("startup", "restart") and not args.stress:
+    if args.kind in ("startup", "restart", "powerup") and not args.stress:
         raise MeasureError(f"{args.kind} needs --stress")
     figures, notes = [], []
     if args.kind == "steady":
@@ -277,6 +277,10 @@ def main(argv=None):
         vout = settled_mean(columns, args.vdd, args.settle)
         figures += [("vout_mean_v", vout), ("settle_us", 1e6 * settle_time(columns, vout, 0.03)),
                     ("rail_excursion_v", rail_excursion(columns))]
+    elif args.kind == "powerup":
+        columns = core_columns(load(args.data, ["vout", "vin", "xdut.vlim"]))
+        figures += [("rail_excursion_v", rail_excursion(columns)), ("vlim_peak_v", float(columns["xdut.vlim"].max())),
+                    ("vout_end_v", float(columns["vout"][-1]))]
     elif args.kind == "losses":
         columns = load(args.data, ["vout", "vin", "fire", "iload", "idivider", *(f"i{name}" for name in BLOCKS)])
         figures += losses(columns, args.vdd, args.settle)

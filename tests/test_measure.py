@@ -139,6 +139,15 @@ def test_rail_excursion():
     assert measure.rail_excursion(columns) == pytest.approx(0.3)
 
 
+def test_rail_excursion_follows_a_ramping_input():
+    time = np.array([0.0, 1e-9, 2e-9])
+    columns = {name: np.zeros(3) for name in measure.FLYING} | {"time": time, "vin": np.array([0.2, 1.0, 1.8])}
+    columns["c1t"] = np.array([0.6, 1.0, 1.7])
+    assert measure.rail_excursion(columns) == pytest.approx(0.4)
+    columns["c1t"] = np.array([0.2, 1.5, 1.7])
+    assert measure.rail_excursion(columns) == pytest.approx(0.5)
+
+
 def test_settle_time_is_the_last_exit_from_the_band():
     time = np.linspace(0, 1e-6, 1001)
     vout = np.where(time < 0.4e-6, 0.5, 0.9) + np.where((time > 0.6e-6) & (time < 0.61e-6), 0.05, 0.0)
