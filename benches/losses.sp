@@ -16,7 +16,7 @@ vctrl vin vin_ctrl 0
 vdivider vout vout_divider 0
 xphase vin_phase 0 clk fire cki ckd pha phb vlim pigrail_phase
 xcore vin_core vout 0 pha phb pre_n lim_n vlim pigrail_core
-xlimit vin_limit 0 cki limfb vref limit_low lim_n pigrail_comp
+xlimit vin_limit 0 cki limfb vref limit_low lim_n pigrail_limcomp
 xlimfb vlim 0 limfb pigrail_limit
 xcomp vin_comp 0 cki fb vref below below_n pigrail_comp
 xdivider vout_divider 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 fb

@@ -222,6 +222,17 @@ def losses(columns, vdd, settle):
     return found
 
 
+def limited_supply(columns, settle):
+    """Mean, lowest and highest VLIM from settle to the end of the run."""
+    time = columns["time"]
+    if not settle < time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the settling time {settle:g} s")
+    vlim = columns["xdut.vlim"]
+    inside = time >= settle
+    return [("vlim_mean_v", mean(time, vlim, (settle, time[-1]))), ("vlim_min_v", float(vlim[inside].min())),
+            ("vlim_max_v", float(vlim[inside].max()))]
+
+
 FLYING = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b")
 
 
@@ -259,14 +270,14 @@ def _print(pairs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pigrail.measure")
-    parser.add_argument("kind", choices=["steady", "startup", "restart", "psrr", "loadstep", "noload", "losses"])
+    parser.add_argument("kind", choices=["steady", "startup", "restart", "psrr", "loadstep", "noload", "losses", "limiter"])
     parser.add_argument("data")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--settle", type=float, default=0.0)
     parser.add_argument("--step", type=float)
     parser.add_argument("--stress", metavar="NETLIST", help="the core's schematic, for the stress of every MOS")
     args = parser.parse_args(argv)
-    if args.kind in ("startup", "restart") and not args.stress:
+    if args.kind in ("startup", "restart", "limiter") and not args.stress:
         raise MeasureError(f"{args.kind} needs --stress")
     figures, notes = [], []
     if args.kind == "steady":
@@ -277,6 +288,9 @@ def main(argv=None):
         vout = settled_mean(columns, args.vdd, args.settle)
         figures += [("vout_mean_v", vout), ("settle_us", 1e6 * settle_time(columns, vout, 0.03)),
                     ("rail_excursion_v", rail_excursion(columns))]
+    elif args.kind == "limiter":
+        columns = load(args.data, ["vin", "xdut.vlim"])
+        figures += limited_supply(columns, args.settle)
     elif args.kind == "losses":
         columns = load(args.data, ["vout", "vin", "fire", "iload", "idivider", *(f"i{name}" for name in BLOCKS)])
         figures += losses(columns, args.vdd, args.settle)

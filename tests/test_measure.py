@@ -171,3 +171,22 @@ def test_losses_split_by_block():
     del columns["ictrl"]
     with pytest.raises(KeyError):
         measure.losses(columns, VDD, 0.0)
+
+
+def test_limited_supply_after_settling():
+    time = np.linspace(0, 1e-6, 10001)
+    vlim = np.where(time < 0.2e-6, 1.9, 1.76 + 0.02 * ((time / (20 * T)) % 1))
+    found = dict(measure.limited_supply({"time": time, "xdut.vlim": vlim}, 0.2e-6))
+    assert found["vlim_mean_v"] == pytest.approx(1.77, abs=3e-4)
+    assert found["vlim_min_v"] == pytest.approx(1.76, abs=1e-4)
+    assert found["vlim_max_v"] == pytest.approx(1.78, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.limited_supply({"time": time, "xdut.vlim": vlim}, 1e-6)
+
+
+def test_limiter_needs_vlim_and_stress(tmp_path):
+    path = write(tmp_path, {"time": np.array([0, 1e-9]), "vin": np.array([1.9, 1.9])})
+    with pytest.raises(measure.MeasureError, match="vlim"):
+        measure.main(["limiter", str(path), "--vdd", "1.9", "--stress", "spice/pigrail_core.spice"])
+    with pytest.raises(measure.MeasureError, match="stress"):
+        measure.main(["limiter", str(path), "--vdd", "1.9"])
