@@ -233,6 +233,14 @@ def limited_supply(columns, settle):
             ("vlim_max_v", float(vlim[inside].max()))]
 
 
+def after(columns, settle):
+    """Every column from settle on, for a run that starts from an initial condition."""
+    inside = columns["time"] >= settle
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points after the settling time {settle:g} s")
+    return {name: values[inside] for name, values in columns.items()}
+
+
 FLYING = ("c1t", "c1b", "c2t", "c2b", "c3t", "c3b")
 
 
@@ -289,8 +297,11 @@ def main(argv=None):
         figures += [("vout_mean_v", vout), ("settle_us", 1e6 * settle_time(columns, vout, 0.03)),
                     ("rail_excursion_v", rail_excursion(columns))]
     elif args.kind == "limiter":
+        # the initial condition leaves the bootstraps' inner nodes off their cycle for the first
+        # few pulses, so the stress is read from the settling time on
         columns = load(args.data, ["vin", "xdut.vlim"])
         figures += limited_supply(columns, args.settle)
+        columns = after(columns, args.settle)
     elif args.kind == "losses":
         columns = load(args.data, ["vout", "vin", "fire", "iload", "idivider", *(f"i{name}" for name in BLOCKS)])
         figures += losses(columns, args.vdd, args.settle)

@@ -14,14 +14,16 @@ xckp ckb CKI VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xckn ckb CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail charge: the tank fills from VIN while CKI is low and is the pair's only supply while it is
-* high, so the pair slows into weak inversion as the tank falls and never reaches full inversion
+* high, so the pair slows into weak inversion as the tank falls and never reaches full inversion.
+* 26 fF still decides at ss, -20 C and 1.8 V and keeps ff at 1.9 V under the main comparator's energy
 xcharge tank CKI VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtank tank VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xtail tail ckb tank VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, ten times the main comparator's gate area for a third of its offset. Low-threshold
-* devices, with their wells on the tail, since a long pfet_01v8 needs about 1 V of gate drive
-* and the tank leaves the pair only the input less 0.45 V
+* input pair of 60 um2 each for 2 mV of offset sigma. Low-threshold devices, since a long pfet_01v8
+* needs about 1 V of gate drive and the tank leaves little above 0.45 V, though their mismatch is
+* nearly twice the standard device's. Wells on VIN, so that their gate-to-body capacitance stays
+* off the tail and out of the tank's charge
 xinp dp INP tail VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2.5 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xinn dn inng tail VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=2.5 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
@@ -29,7 +31,9 @@ xrdp dp ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xrdn dn ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage, outputs high while CKI is low. The integrated nodes start it once they pass an
-* nmos threshold, so it needs no clocked tail; the faster side, the lower input, falls
+* nmos threshold, so it needs no clocked tail; the faster side, the lower input, falls. Its input
+* devices are low-threshold so that it starts at ss and cold, and 1 um2 each keeps their mismatch
+* under the first stage's gain
 xmp sp dp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn sn dn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlnp outp outn sp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

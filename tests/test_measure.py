@@ -190,3 +190,12 @@ def test_limiter_needs_vlim_and_stress(tmp_path):
         measure.main(["limiter", str(path), "--vdd", "1.9", "--stress", "spice/pigrail_core.spice"])
     with pytest.raises(measure.MeasureError, match="stress"):
         measure.main(["limiter", str(path), "--vdd", "1.9"])
+
+
+def test_after_drops_the_start():
+    time = np.linspace(0, 1e-6, 101)
+    columns = measure.after({"time": time, "vin": np.where(time < 0.2e-6, 2.2, 1.9)}, 0.2e-6)
+    assert columns["time"][0] == pytest.approx(0.2e-6)
+    assert columns["vin"].max() == pytest.approx(1.9)
+    with pytest.raises(measure.MeasureError):
+        measure.after({"time": time, "vin": time}, 2e-6)
