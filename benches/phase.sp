@@ -11,7 +11,10 @@ vlim vlim 0 {min(vdd, 1.76)}
 vclk clksrc 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 rclk clksrc clk 50
 
-xdut vin 0 clk fire cki ckd pha phb vlim pigrail_phase
+* the block's own supplies through ammeters
+vdutin vin vin_dut 0
+vdutlim vlim vlim_dut 0
+xdut vin_dut 0 clk fire cki ckd pha phb vlim_dut pigrail_phase
 
 * comparator clock load, tail and precharge gates
 xcmpn 0 cki 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -36,7 +39,7 @@ xlbset 0 phb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=
 xlbrst vin phb vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save cki ckd fire pha phb vin xdut.start
+save cki ckd fire pha phb vin xdut.start i(vdutin) i(vdutlim)
 tran 5p 182n
 meas tran vin_v find v(vin) at=1n
 let half = vin_v/2
@@ -77,6 +80,11 @@ meas tran fa7 trig v(fire) val=$&half rise=3 targ v(pha) val=$&half rise=4
 meas tran aend trig v(cki) val=$&half fall=2 targ v(pha) val=$&half fall=1
 meas tran bend trig v(cki) val=$&half rise=3 targ v(phb) val=$&half fall=1
 
+* the block's own input power in cycle 6, a skipped cycle after a skipped one
+meas tran static_in integ i(vdutin) from=121n to=141n
+meas tran static_lim integ i(vdutlim) from=121n to=141n
+let static_uw = (static_in*vin_v + static_lim*min(vin_v, 1.76))/20n*1e6
+
 let td_ns = td*1e9
 let te_ns = te*1e9
 let tcq_ns = tcq*1e9
@@ -89,6 +97,6 @@ let runt_v = max(max(max(ra3, rb3), max(ra5, rb5)), max(ra8, rb8))
 let fire_to_pha_ns = min(min(fa1, fa4), fa7)*1e9
 let a_end_ns = aend*1e9
 let b_end_ns = bend*1e9
-print td_ns te_ns tcq_ns ta_ns tb_ns duty_a duty_b dead_ns runt_v fire_to_pha_ns a_end_ns b_end_ns
+print static_uw td_ns te_ns tcq_ns ta_ns tb_ns duty_a duty_b dead_ns runt_v fire_to_pha_ns a_end_ns b_end_ns
 .endc
 .end

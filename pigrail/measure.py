@@ -159,12 +159,20 @@ def settle_time(columns, target, band):
     return time[outside[-1] + 1]
 
 
-def no_load_current(columns, vdd, settle):
-    """Input current averaged over the burst rate that the output's decay sets (review finding R5).
+def cycle_means(time, values, starts):
+    """Mean of values over each whole cycle that begins at one of starts."""
+    return np.array([mean(time, values, (start, start + PERIOD)) for start in starts])
 
-    The run holds one burst after settle and then a window without pulses. The static part is the
-    input current over that window; each burst adds its input charge, and the bursts come as often
-    as the output decays by the step that one burst gives.
+
+def no_load_current(columns, vdd, settle):
+    """(input current, burst interval, static current), the first averaged over the burst rate that
+    the output's decay sets (review finding R5).
+
+    The run holds one burst after settle and then a window without pulses. The input current's
+    static part is the mean over that window; each burst adds its input charge, and the bursts come
+    as often as the output decays by the step that one burst gives. The static current returned is
+    the median cycle of the window instead, which leaves out the limited supply's refill after the
+    burst (one or two cycles of the window), so that it is the input with no pulses alone.
     """
     time = columns["time"]
     starts, fired = fired_cycles(time, columns["fire"], vdd / 2)
@@ -186,12 +194,16 @@ def no_load_current(columns, vdd, settle):
         raise MeasureError("the quiet window is shorter than 20 cycles")
     static = mean(time, columns["iin"], quiet)
     charge = mean(time, columns["iin"] - static, burst) * (burst[1] - burst[0])
+    pulse_free = float(np.median(cycle_means(time, columns["iin"], starts[starts >= quiet[0] - 1e-15])))
     rise = at_times(time, columns["vout"], burst[1] + PERIOD) - at_times(time, columns["vout"], burst[0])
-    slope = np.polyfit(time[(time >= quiet[0]) & (time <= quiet[1])], columns["vout"][(time >= quiet[0]) & (time <= quiet[1])], 1)[0]
+    inside = (time >= quiet[0]) & (time <= quiet[1])
+    slope = np.polyfit(time[inside], columns["vout"][inside], 1)[0]
     if rise <= 0 or slope >= 0:
         raise MeasureError("the burst does not lift the output, or the output does not decay between bursts")
+    if pulse_free <= 0:
+        raise MeasureError("the input current with no pulses is not positive: it is measured with the wrong sign")
     rate = -slope / rise
-    return 1e6 * (static + charge * rate), 1 / rate
+    return 1e6 * (static + charge * rate), 1 / rate, pulse_free
 
 
 BLOCKS = ("core", "phase", "comp", "limit", "ctrl")
@@ -199,13 +211,17 @@ RATIO = 0.6
 
 
 def losses(columns, vdd, settle):
-    """Power of each block over whole burst periods, in uW, with the stage's own split.
+    """Power of each block over whole burst periods, in uW, with the stage's own split, and each
+    block's static power and energy per fired cycle.
 
     The core's input power is the output power, the divider's, the ideal loss of a 3:5 stage,
     (0.6 VIN - VOUT) times its output current, and what remains: drivers, bootstraps and plates.
+    A block's static power is its median over the pulse-free cycles after settle (skipped cycles
+    that follow a skipped one, so that no phase B of the cycle before spills in), and its energy per
+    fired cycle is what the whole burst periods draw beyond that, over their fired cycles.
     """
     time = columns["time"]
-    window = burst_window(columns, vdd, settle)[2]
+    starts, fired, window = burst_window(columns, vdd, settle)
     vin = mean(time, columns["vin"], window)
     power = {name: mean(time, columns["vin"] * columns["i" + name], window) for name in BLOCKS}
     load = mean(time, columns["vout"] * columns["iload"], window)
@@ -219,6 +235,16 @@ def losses(columns, vdd, settle):
     found += [("p_divider_uw", 1e6 * divider), ("p_load_uw", 1e6 * load), ("p_ideal_loss_uw", 1e6 * ideal),
               ("p_core_overhead_uw", 1e6 * (power["core"] - load - divider - ideal)),
               ("efficiency_pct", 100 * load / sum(power.values()))]
+
+    pulse_free = starts[1:][~fired[1:] & ~fired[:-1] & (starts[1:] >= settle)]
+    if pulse_free.size < 3:
+        raise MeasureError(f"only {pulse_free.size} pulse-free cycles after {settle:g} s, too few for the static power")
+    inside = (starts >= window[0]) & (starts < window[1])
+    count = int(fired[inside].sum())
+    for name in BLOCKS:
+        static = float(np.median(cycle_means(time, columns["vin"] * columns["i" + name], pulse_free)))
+        found += [(f"static_{name}_uw", 1e6 * static),
+                  (f"fired_{name}_pj", 1e12 * (power[name] - static) * (window[1] - window[0]) / count)]
     return found
 
 
@@ -289,8 +315,8 @@ def main(argv=None):
         value, before = droop(load(args.data, ["vout", "fire"]), args.vdd, args.step, args.settle)
         figures += [("droop_mv", value), ("vout_before_v", before)]
     else:
-        current, interval = no_load_current(load(args.data, ["vout", "iin", "fire"]), args.vdd, args.settle)
-        figures += [("iin_ua", current), ("burst_interval_us", 1e6 * interval)]
+        current, interval, static = no_load_current(load(args.data, ["vout", "iin", "fire"]), args.vdd, args.settle)
+        figures += [("iin_ua", current), ("burst_interval_us", 1e6 * interval), ("static_uw", 1e6 * args.vdd * static)]
     if args.stress:
         found, note = device_stress(columns, args.stress)
         figures += found

@@ -117,16 +117,45 @@ def test_droop_against_pre_step_mean():
     assert value == pytest.approx(30, abs=0.2)
 
 
-def test_no_load_current_from_burst_rate():
+def no_load_run(refill=0.0):
+    """10 uA static, one 30 pC burst in cycle 5, and a refill of the given charge in cycle 60."""
     time = np.linspace(0, 3e-6, 30001)
     burst = (time >= 5 * T) & (time < 6 * T)
     iin = np.full_like(time, 10e-6) + np.where(burst, 30e-12 / T, 0.0)
+    iin += np.where((time >= 60 * T) & (time < 61 * T), refill / T, 0.0)
     vout = np.where(time < 5 * T, 0.895, 0.905 - 2e3 * (time - 6 * T).clip(0))
     vout[burst] = 0.895 + 0.01 * (time[burst] - 5 * T) / T
     fire = np.where(burst | ((time >= 5 * T + 2e-9) & (time < 6 * T + 2e-9)), VDD, 0.0)
-    current, interval = measure.no_load_current({"time": time, "iin": iin, "vout": vout, "fire": fire}, VDD, 0.0)
+    return {"time": time, "iin": iin, "vout": vout, "fire": fire}
+
+
+def test_no_load_current_from_burst_rate():
+    current, interval, static = measure.no_load_current(no_load_run(), VDD, 0.0)
     assert interval == pytest.approx(5e-6, rel=0.01)
     assert current == pytest.approx(16.0, rel=0.01)
+    assert static == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_static_current_leaves_out_a_refill():
+    # 2 pC in one cycle of a 139-cycle quiet window would lift a plain mean by 0.7 uA
+    current, interval, static = measure.no_load_current(no_load_run(refill=2e-12), VDD, 0.0)
+    assert static == pytest.approx(10e-6, rel=1e-3)
+    assert current > 16.5
+
+
+def test_static_power_printed(tmp_path, capsys):
+    path = write(tmp_path, no_load_run())
+    assert measure.main(["noload", str(path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["static_uw"]) == pytest.approx(18.0, rel=1e-3)
+    assert float(printed["iin_ua"]) == pytest.approx(16.0, rel=0.01)
+
+
+def test_static_current_refuses_a_wrong_sign():
+    columns = no_load_run()
+    columns["iin"] = columns["iin"] - 20e-6
+    with pytest.raises(measure.MeasureError):
+        measure.no_load_current(columns, VDD, 0.0)
 
 
 def test_rail_excursion():
@@ -171,3 +200,37 @@ def test_losses_split_by_block():
     del columns["ictrl"]
     with pytest.raises(KeyError):
         measure.losses(columns, VDD, 0.0)
+
+
+def losses_run(pattern, spill):
+    """Every block 5 uA static, pigrail_phase adds 2 pJ in each fired cycle, the given fraction of it
+    in the first 2 ns of the next cycle."""
+    time, fire = fire_wave(pattern, points=200)
+    cycle = np.minimum((time // T).astype(int), len(pattern) - 1)
+    phase_in_cycle = time - cycle * T
+    fired = np.array(pattern, bool)
+    extra = np.zeros_like(time)
+    body = fired[cycle] & (phase_in_cycle >= 4e-9) & (phase_in_cycle < 12e-9)
+    extra[body] = (1 - spill) * 2e-12 / 1.8 / 8e-9
+    after = np.concatenate([[False], fired[:-1]])[cycle] & (phase_in_cycle < 2e-9)
+    extra[after] = spill * 2e-12 / 1.8 / 2e-9
+    columns = {"time": time, "fire": fire, "vout": np.full_like(time, 0.9), "vin": np.full_like(time, 1.8),
+               "iload": np.full_like(time, 0.5e-3), "idivider": np.full_like(time, 2e-6)}
+    for name in measure.BLOCKS:
+        columns["i" + name] = np.full_like(time, 5e-6)
+    columns["iphase"] = columns["iphase"] + extra
+    return columns
+
+
+def test_losses_static_and_fired_parts():
+    for pattern in ([1, 0, 1, 0, 0, 1, 0, 0, 0, 1, 0, 1, 0, 0, 1] * 2, [1, 0, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1] * 2):
+        found = dict(measure.losses(losses_run(pattern, 0.3), VDD, 0.0))
+        assert found["static_phase_uw"] == pytest.approx(9.0, rel=1e-3)
+        assert found["fired_phase_pj"] == pytest.approx(2.0, rel=0.01)
+        assert found["static_ctrl_uw"] == pytest.approx(9.0, rel=1e-3)
+        assert found["fired_ctrl_pj"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_losses_need_pulse_free_cycles():
+    with pytest.raises(measure.MeasureError, match="pulse-free"):
+        measure.losses(losses_run([1, 0, 1, 1, 0] * 6, 0.3), VDD, 0.0)
