@@ -17,10 +17,11 @@ vphb phbsrc 0 pulse(0 {vdd} 10.7n 200p 200p 8.6n 20n)
 rphb phbsrc phb 600
 vpre presrc 0 {vdd}
 rpre presrc pre_n 1k
+rrun presrc run 1k
 vlimon limonsrc 0 0
 rlimon limonsrc lim_n 1k
 
-xcore vin vout 0 pha phb pre_n lim_n vlim pigrail_core
+xcore vin vout 0 pha phb pre_n lim_n vlim run pigrail_core
 
 * below 1.76 V the limiter's comparator reads VLIM low in every cycle and holds its pass device
 * on through LIM_N; its sense divider and the comparator's 1 pF input load VLIM

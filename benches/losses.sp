@@ -15,14 +15,14 @@ vlimit vin vin_limit 0
 vctrl vin vin_ctrl 0
 vdivider vout vout_divider 0
 xphase vin_phase 0 clk fire cki ckd pha phb vlim pigrail_phase
-xcore vin_core vout 0 pha phb pre_n lim_n vlim pigrail_core
+xcore vin_core vout 0 pha phb pre_n lim_n vlim run pigrail_core
 xlimit vin_limit 0 cki limfb vref limit_low lim_n pigrail_comp
 xlimfb vlim 0 limfb pigrail_limit
 xcomp vin_comp 0 cki fb vref below below_n pigrail_comp
 xdivider vout_divider 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 fb
 + pigrail_divider
 xctrl vin_ctrl 0 ckd rst_n en below trim0 trim1 trim2 trim3 fire tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ tap9 tap10 tap11 tap12 tap13 tap14 tap15 pre_n pigrail_ctrl
++ tap9 tap10 tap11 tap12 tap13 tap14 tap15 pre_n run pigrail_ctrl
 cwfb fb 0 5f
 cwbelow below 0 5f
 cwfire fire 0 10f
@@ -30,6 +30,7 @@ cwcki cki 0 10f
 cwckd ckd 0 5f
 cwlimfb limfb 0 5f
 cwlimn lim_n 0 5f
+cwrun run 0 10f
 
 * near-regulated start, as in pigrail_ic.spice
 .ic v(vout)=0.9 v(xcore.c1t)={vdd} v(xcore.c1b)={0.52*vdd} v(xcore.c2t)={vdd}

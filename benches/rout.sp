@@ -16,11 +16,12 @@ rclock clocksrc clk 50
 vcontrol ctlsrc 0 {vdd}
 rfire ctlsrc fire 1k
 rprecharge ctlsrc pre_n 1k
+rrun ctlsrc run 1k
 vlimon limonsrc 0 0
 rlimon limonsrc lim_n 1k
 
 xphase vin 0 clk fire cki ckd pha phb vlim pigrail_phase
-xcore vin vout 0 pha phb pre_n lim_n vlim pigrail_core
+xcore vin vout 0 pha phb pre_n lim_n vlim run pigrail_core
 
 * below 1.76 V the limiter's comparator reads VLIM low in every cycle and holds its pass device
 * on through LIM_N; its sense divider and the comparator's 1 pF input load VLIM

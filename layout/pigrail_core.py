@@ -35,6 +35,7 @@ CUT = dict(licon=(0.17, 0.17), mcon=(0.17, 0.19), via1=(0.15, 0.17), via2=(0.2, 
 SD, WMAX, WMAX_SWITCH = 0.5, 4.0, 6.0      # source/drain strip, largest finger widths
 CG, TS = 0.8, 0.6                          # row to channel, track spacing
 RAILS = {"vin", "vout", "vss"}
+HOLD = "hold"
 
 
 def snap(v):
@@ -728,9 +729,11 @@ def main(argv):
     mos, caps, blocks = classify(subckts, TOP)
     flying = [c for c in caps if c[5] > 1]
     plates = {net for c in flying for net in c[1:3]}
-    decaps = [Decap(m) for m in mos if m.d == m.s]
-    switches = [m for m in mos if m.d != m.s and (m.d in plates or m.s in plates)]
-    drivers = [m for m in mos if m.d != m.s and m not in switches]
+    # the flying-capacitor hold stays out of the search, so that the order found for the rest holds
+    held = [m for m in mos if any(HOLD in net for net in (m.d, m.g, m.s))]
+    decaps = [Decap(m) for m in mos if m.d == m.s and m not in held]
+    switches = [m for m in mos if m.d != m.s and (m.d in plates or m.s in plates) and m not in held]
+    drivers = [m for m in mos if m.d != m.s and m not in switches and m not in held]
     ground = decaps[0].net if decaps else "vss"
 
     power = plates | RAILS | {d.g for d in decaps}
@@ -738,6 +741,16 @@ def main(argv):
     parts += [Part(lambda layer, c=c: mim_item(c[1], c[2], c[3], c[4], layer)) for c in caps if c[5] == 1]
     parts += device_parts(switches, "down", WMAX_SWITCH, fixed=True)
     row_a, row_b = (merged(row) for row in arrange(parts))
+
+    # hold devices beside their cascode, or else the first switch on one of their plates, and
+    # their inverter and its decap at row A's end
+    on_plates = [m for m in held if m.d in plates or m.s in plates]
+    for part in device_parts(on_plates, "down", WMAX_SWITCH, fixed=True):
+        nets = {part.devices[0].d, part.devices[0].s}
+        shared = [i for i, p in enumerate(row_b) if nets & {n for m in getattr(p, "devices", []) for n in (m.d, m.s)}]
+        mates = [i for i in shared if (nets - plates) & {n for m in row_b[i].devices for n in (m.d, m.s)}]
+        row_b.insert((mates or shared)[0] + 1, part)
+    row_a += device_parts([m for m in held if m not in on_plates], "up", WMAX)
     rows = [[p.item("m2") for p in row_a], [p.item("m2" if p.fixed else "m4") for p in row_b]]
     track_w = lambda net, i: (4.0 if i == len(rows) - 1 else 1.5) if net in power else 0.4
     link_w = lambda net: 3.0 if net in RAILS else 1.0 if net in power else 0.4

@@ -20,7 +20,7 @@ INSTANCE = "xdut.xcore"
 
 # the core's ports as the whole-circuit benches name them; VSS is the ground node
 PORTS = {"vin": "vin", "vout": "vout", "vss": None, "pha": "xdut.pha", "phb": "xdut.phb", "pre_n": "xdut.pre_n",
-         "lim_n": "xdut.lim_n", "vlim": "xdut.vlim"}
+         "lim_n": "xdut.lim_n", "vlim": "xdut.vlim", "run": "xdut.run"}
 GROUNDS = {"0", "gnd"}
 PAIRS = (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s"))
 

@@ -8,10 +8,10 @@ module pigrail_ctrl #(
   input  logic [3:0]  trim,
   output logic        fire,
   output logic [15:0] tap,
-  output logic        pre_n
+  output logic        pre_n,
+  output logic        run
 );
 
-  logic run;
   logic [$clog2(COLLAPSE)-1:0] burst;
   logic collapse;
 

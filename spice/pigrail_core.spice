@@ -60,7 +60,7 @@ xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps
 xn OUT IN VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends pigrail_shift
 
-.subckt pigrail_core VIN VOUT VSS PHA PHB PRE_N LIM_N VLIM
+.subckt pigrail_core VIN VOUT VSS PHA PHB PRE_N LIM_N VLIM RUN
 
 * start-up precharge of VOUT, current-limited by length: about 2 mA at tt, 1.4 mA at ss and cold
 xpre VOUT PRE_N VIN VIN sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -119,6 +119,32 @@ xsb3 c2t gb134 VIN VIN sky130_fd_pr__pfet_01v8 w=55.61 l=0.15 ad=16.13 as=16.13 
 xsb4 c2b gb134 c3t VIN sky130_fd_pr__pfet_01v8 w=87.43 l=0.15 ad=25.35 as=25.35 pd=175.44 ps=175.44 $ 69.6 ohm
 xsb5 c3b gsb VOUT VSS sky130_fd_pr__nfet_01v8 w=20.94 l=0.15 ad=6.07 as=6.07 pd=42.46 ps=42.46 $ 69.6 ohm
 
+* flying-capacitor hold while pigrail_ctrl is not running (RUN low: reset, EN low, precharge).
+* Left floating for tens of microseconds at ff and hot, SB1 and SB3 leak microamperes into C1 and
+* C2 top and charge C1 to VIN, and the next precharge lifts C1 top above VIN. The hold empties
+* every capacitor, so that the first pulse after any precharge starts as a cold start does.
+* the inverter's nmos sees all of RUN, that is VIN, from gate to drain, so HOLD must not dip
+* below VSS: the stage's edges coupled 40 mV into it through the drawn wiring with a 2 um
+* pull-down alone, hence 4 um and about 140 fF of gate to VSS
+xholdp hold RUN VLIM VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdn hold RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholddec VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* across each capacitor, empty within about 0.3 us at ff from a full VIN on C1. C1 and C2 top
+* reach VIN and a little above, so a cascode on VLIM keeps the device on HOLD within its rating.
+* The drain junctions add a few femtofarads to the flying nodes
+xholdk1 c1t VLIM c1hold VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xholdc1 c1hold hold c1b VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xholdk2 c2t VLIM c2hold VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xholdc2 c2hold hold c2b VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xholdc3 c3t hold c3b VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* C2 and C3 bottom to VSS, which keeps those pairs below VLIM less a threshold against the leakage
+* of SB3, so the devices across them stay on. C1 bottom follows VOUT through xa23dn. Weak, since
+* in the precharge SA2 and SA3 pass current from VOUT into C2 and C3 top, which then sets C2 and C3
+* at the current times the resistance across them, some tens of millivolts
+xholdb2 c2b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdb3 c3b hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * flying capacitors, 30 x 30 um units, 44 : 22 : 22 from |a_c| = 0.4 : 0.2 : 0.2
 * bottom plates on the node that swings least (C1 bottom, C3 bottom)
 xc1 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
@@ -140,4 +166,5 @@ cw3t c3t VSS 40f
 cwba1 ba1 VSS 5f
 cwgb gb134 VSS 30f
 cwlim VLIM VSS 20f
+cwhold hold VSS 10f
 .ends pigrail_core

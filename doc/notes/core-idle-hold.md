@@ -1,0 +1,31 @@
+# A long idle charged C1 to VIN
+
+While pigrail_ctrl is not running (reset, EN low, the precharge) PHA and PHB are low and every switch of the stage is off, so the flying capacitors floated. The gates of SB1 and SB3 then sit at VLIM, only about 0.14 V below their sources at 1.9 V, and at ff and 85 C the two leak microamperes into C1 and C2 top. The idle operating point of the core (idle_op bench, schematic, ff, 1.9 V) has C1 at 1.90 V, C2 at 1.50 V and C3 at 0.38 V at 85 C, and C1 at 1.90 V, C2 at 0.95 V and C3 at 0.66 V at -20 C, where the leakage would take far longer to get there. The next precharge lifted C1 bottom with VOUT through xa23dn and the shifter's pull-down, and C1 top with it. Restarted from the 85 C state, the idle bench put 2.216 V from gate to drain on SA1 during the precharge, C1 top 0.315 V above VIN, and C2 bottom at -0.22 V in the first pulse (review finding R19).
+
+pigrail_ctrl now brings out its run flag as RUN. While RUN is low an inverter in the core on VLIM drives HOLD high, and HOLD turns on a long-channel nfet_01v8 across each flying capacitor, with a VLIM-gated cascode on C1 and C2, whose tops reach VIN, and a weak one from C2 and C3 bottom to VSS. C1 bottom needs none, since it follows VOUT through xa23dn. The capacitors are then empty before the precharge ends, as in a cold start, and the first pulse starts from there.
+
+| device | size (um) | purpose |
+|---|---|---|
+| xholdp, xholdn | 2/0.15, 4/0.15 | inverter from RUN to HOLD on VLIM |
+| xholddec | 4/4 | gate to VSS, holds HOLD against the edges coupled through the wiring |
+| xholdk1, xholdc1 | 6/0.5 each | cascode and hold across C1 |
+| xholdk2, xholdc2 | 3/0.5 each | cascode and hold across C2 |
+| xholdc3 | 2/1 | hold across C3 |
+| xholdb2, xholdb3 | 0.5/2 | C2 and C3 bottom to VSS |
+
+The nmos of the inverter sees RUN, that is VIN, from gate to drain, so HOLD must not dip below VSS. With a 0.42 um pull-down the stage's edges coupled -0.107 V into HOLD through the drawn wiring (7 fF from SA2's and SA3's gate alone) and the inverter read 2.006 V; without cascodes the hold device across C2 read 1.957 V when C2 top rose 60 mV above VIN. With the 4 um pull-down and the 140 fF of gate the dip is 11 mV.
+
+While the hold is on at ff and 85 C, SB1 and SB3 draw their leakage through it, some tens of microamperes from VIN while the converter is idle. At tt and 27 C the held capacitors read 24 uV across (idle_op bench).
+
+## Runs
+
+The idle bench starts from the 85 C state of the unheld core at ff as fractions of VIN, with EN low and VOUT at 0 V, holds EN low for 200 ns, and runs 1.6 us through the precharge into regulation. The same state serves at -20 C. Every figure is from `signoff sim signoff/pigrail.toml idle --corner ...` on the extracted core.
+
+| case | corner | stress_max_v | rail_excursion_v | vout_mean_v |
+|---|---|---|---|---|
+| without the hold | fast | 2.216 (SA1, gate to drain) | 0.315 | 0.900 |
+| with the hold | fast | 1.925 (xlimp) | 0.094 | 0.901 |
+| with the hold | fast, -20 C | 1.930 (xlimp) | 0.082 | 0.903 |
+| with the hold | tt | TT_STRESS | TT_EXC | TT_MEAN |
+
+With the hold, C1 falls from 1.90 V to 0.57 V in the first 200 ns at fast, and C1, C2 and C3 hold 11, 23 and 27 mV when the precharge ends at 0.95 us.
