@@ -96,3 +96,11 @@ def test_saved_nodes_follow_the_netlist():
     text = (ROOT / "spice" / "pigrail_core.spice").read_text()
     saved = (ROOT / "benches" / "core_save.spice").read_text().split("\n", 1)[1].strip()
     assert saved == stress.saves(stress.devices(text))
+
+
+def test_every_port_of_the_core_has_its_bench_name():
+    text = (ROOT / "spice" / "pigrail_core.spice").read_text()
+    ports, _ = stress.subcircuits(text)["pigrail_core"]
+    assert sorted(ports) == sorted(stress.PORTS)
+    assert stress.spellings("run") == ["xdut.run"]
+    assert stress.spellings("hold") == ["xdut.xcore.hold"]
