@@ -15,7 +15,7 @@ pigrail_ctrl now brings out its run flag as RUN. While RUN is low an inverter in
 
 The nmos of the inverter sees RUN, that is VIN, from gate to drain, so HOLD must not dip below VSS. With a 0.42 um pull-down the stage's edges coupled -0.107 V into HOLD through the drawn wiring (7 fF from SA2's and SA3's gate alone) and the inverter read 2.006 V; without cascodes the hold device across C2 read 1.957 V when C2 top rose 60 mV above VIN. With the 4 um pull-down and the 140 fF of gate the dip is 11 mV.
 
-While the hold is on at ff and 85 C, SB1 and SB3 draw their leakage through it, some tens of microamperes from VIN while the converter is idle. At tt and 27 C the held capacitors read 24 uV across (idle_op bench).
+While the hold is on at ff and 85 C, SB1 and SB3 draw their leakage through it while the converter is idle. The held operating point puts it at some tens of microamperes from VIN (about 25 mV across the 6/0.5 pair on C1), an estimate and not a measured current. At tt and 27 C the held capacitors read 24 uV across (idle_op bench).
 
 ## Runs
 
