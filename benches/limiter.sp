@@ -9,14 +9,15 @@ pigrail limited driver supply under its own comparator, the stage firing every c
 .param iload=0.5m
 
 * the stage, its phase generator and its limiter wired as in pigrail, FIRE and PRE_N held high
-* through 1 kohm, so that every cycle fires and the limiter alone decides
+* through 1 kohm, and RUN with them, so that every cycle fires and the limiter alone decides
 .subckt limiter_stage vin vout vss clk vref control
 xphase vin vss clk fire cki ckd pha phb vlim pigrail_phase
-xcore vin vout vss pha phb pre_n lim_n vlim pigrail_core
+xcore vin vout vss pha phb pre_n lim_n vlim run pigrail_core
 xlimit vin vss cki limfb vref limit_low lim_n pigrail_limcomp
 xlimfb vlim vss limfb pigrail_limit
 rfire control fire 1k
 rprecharge control pre_n 1k
+rrun control run 1k
 
 * the main comparator's clock inverter on CKI and the register's clock on CKD
 xckiloadn vss cki vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
