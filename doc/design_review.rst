@@ -109,7 +109,9 @@ test or run that covers it.
    * - R12. Cold start at ff, 1.9 V, -20 C put 1.964 V on a switch gate.
      - serious
      - As R10.
-     - rows stress_startup and rail_excursion at -20 and 85 C at every corner
+     - rows stress_startup and rail_excursion at every corner at its own temperature, with
+       _typical_ends (tt at -20 and 85 C) and _fast_cold (fast at -20 C), so that each condition
+       runs once
    * - R13. ss, 85 C: 217 ohm, 61.6 % efficiency and 5.33 mV at 1 MHz.
      - serious
      - The stage is sized at slow_hot for 133 ohm in the root sum, with SA4 and SA5 at twice
@@ -145,3 +147,54 @@ test or run that covers it.
      - The 0.5 mA load is an nfet_01v8 mirror that falls off as a resistor below about 0.2 V,
        and the dump and overload are res_high_po.
      - restart and collapse benches
+   * - R19. ff, 1.9 V, 85 C: a long idle leaks C1 up to VIN; the next precharge put 2.216 V on
+       SA1 and the first pulse 0.315 V of rail excursion.
+     - serious
+     - pigrail_ctrl brings out RUN; while it is low an inverter on VLIM turns on long-channel
+       hold devices across C1 to C3 (cascoded on C1 and C2) and from C2 and C3 bottom to VSS,
+       so the capacitors are empty when the precharge ends. The idle bench then reads 1.925 V
+       and 0.094 V at fast (extracted core, the note A long idle charged C1 to VIN).
+     - idle bench from the idle operating point that leakage leaves (idle_op bench), rows
+       idle_stress and idle_excursion at tt and fast, _cold at fast and -20 C
+   * - R20. fast, a limiter comparator 3 sigma off: VLIM = 3.91 x (0.45 V + offset) put 1.989 V
+       across a device of pigrail_boot.
+     - serious
+     - The limiter has a comparator of its own, pigrail_limcomp, with an lvt input pair of
+       24 x 2.5 um: 1.90 mV of input sigma, 8.62 mV at VLIM at tt, against 29 (16 samples,
+       the note Limiter offset at VLIM).
+     - limoffset bench (rows limiter_offset_sigma and limiter_threshold_sigma), limiter bench
+       with four mismatch samples at the fast corner (row limiter_stress)
+   * - R21. VLIM's start-up was never simulated.
+     - minor
+     - Power-up benches at a 2 us and a 40 ns ramp from 0 V. The 40 ns ramp at fast and 85 C
+       read 2.17 V and 0.276 V until the hold of R19 kept the capacitors empty through the
+       reset; with it 1.928 to 1.929 V and 0.081 to 0.098 V (the note A 40 ns power-up ramp
+       lifted C1 top above VIN).
+     - rows powerup_slow_* and powerup_fast_* at fast, -20 and 85 C
+   * - R22. The layout script places and routes by search; 720 fF of drawn driver and bootstrap
+       wiring costs 4.5 points of efficiency at tt.
+     - serious
+     - Open: the hand floorplan of the core is the next piece of work.
+     - efficiency rows on the extracted core (in the open items)
+   * - R23. CI took 432 CPU-minutes on a clean clone.
+     - serious
+     - Each startup condition runs once (7 runs, not 12), and every run uses the KLU solver,
+       which gives the same timepoints and figures at about 0.7 of the CPU. Looser time-step
+       control, device bypass and Gear integration were tried and moved the efficiency by 0.4
+       to 2.2 points, or ran slower, and were not taken (the note Simulator settings and the
+       cost of CI). The aim is not reached.
+     - the README's cost table, from a clean-clone run under /usr/bin/time (in the open items)
+   * - R24. tt, no load: 44 uW from VIN, 34 uW of it in pigrail_phase, paid every clock cycle.
+     - minor
+     - pigrail_phase makes its delays with res_high_po lines into C-elements, and the limiter's
+       comparator spends less a cycle (the note Clock-rate power of pigrail_phase).
+     - noload bench (row static_power), losses bench split into static power and energy per
+       fired cycle for each block
+   * - R25. slow_hot, a sample beyond CI's four: two codes moved the 0.2 mA reading by 14.97 mV
+       and the confirmation landed 5.02 mV low.
+     - minor
+     - The code is computed on the step that a code makes in the mean rail at 0.2 mA, 7.5 mV,
+       not on the divider's 8 mV; window and procedure unchanged (the note The trim's step at
+       0.2 mA).
+     - trim tests (the R25 case), row trim_pass at every sample and corner, and a run of eight
+       samples at slow_hot

@@ -1,7 +1,7 @@
 """Production trim of the feedback divider from two readings of the mean rail.
 
-The tester reads the rail at code 8 (27 C, 1.8 V, 0.2 mA), moves by the divider's designed step
-to the code nearest the aim, and confirms with one reading at that code.
+The tester reads the rail at code 8 (27 C, 1.8 V, 0.2 mA), moves by the step that a code makes in
+the mean rail at that load to the code nearest the aim, and confirms with one reading at that code.
 """
 
 import dataclasses
@@ -13,6 +13,11 @@ LOAD_MA = 0.2
 AIM_RANGE = 0.002
 READING_UNCERTAINTY = 0.001
 WINDOW = STEP / 2 + READING_UNCERTAINTY
+# The divider moves the comparator's level by STEP a code, but the mean rail at 0.2 mA moves by
+# less, since the mean's offset above the level shrinks as the level rises (review finding R25: two
+# codes moved a slow_hot sample by 14.97 mV). Rounding on STEP put that part 5.02 mV from the aim;
+# rounding on the rail's own step puts each reading's nearest code within half of it
+READ_STEP = 0.0075
 
 
 class TrimError(Exception):
@@ -31,7 +36,7 @@ class Trim:
 def choose_code(v8, aim=CENTER):
     """(clipped code, unclipped code) for a reading at the centre code."""
     # floor(x + 0.5) so that a tie always goes to the higher code
-    wanted = CENTER_CODE + math.floor((aim - v8) / STEP + 0.5)
+    wanted = CENTER_CODE + math.floor((aim - v8) / READ_STEP + 0.5)
     return min(max(wanted, 0), CODES - 1), wanted
 
 

@@ -10,8 +10,9 @@ xcinn inng VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xckp ckb CKI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckn ckb CKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* tail, on while CKI is high
-xtail tail ckb VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, on while CKI is high; 3 um rather than 4 spends 5 fJ less a cycle (100 against 106 fJ at
+* tt) for 56 ps more decision delay at slow (1.17 ns, against CKD's 1.8 ns), comp bench
+xtail tail ckb VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair straight on the gates, so that the kick onto FB returns at reset and leaves no
 * mean current in the divider; 4 x 0.3 um gives 7.5 mV of offset sigma (offset bench, 16 samples at

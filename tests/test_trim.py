@@ -54,9 +54,9 @@ def test_clipped_code_that_misses_fails():
 
 
 def test_clipped_at_both_ends():
-    assert trim.choose_code(0.976) == (0, -1)
-    assert trim.choose_code(0.800) == (15, 20)
-    low = trim.trim(part(0.8435))
+    assert trim.choose_code(0.976) == (0, -2)
+    assert trim.choose_code(0.800) == (15, 21)
+    low = trim.trim(part(0.8465))
     assert (low.code, low.passed) == (15, True)
     assert "clipped" not in low.reason
     high = trim.trim(part(0.8235))
@@ -80,6 +80,16 @@ def test_step_factor_of_two_moves_the_code():
     # a procedure with 4 or 16 mV a code would pick 15 or 10 here
     assert trim.choose_code(0.870) == (12, 12)
     assert trim.choose_code(0.9285) == (4, 4)
+
+
+def test_code_follows_the_rails_own_step():
+    # review finding R25: a part whose rail moves 7.485 mV a code, 19.99 mV low at code 8; rounding
+    # on the divider's 8 mV picks code 10, 5.02 mV low, and the rail's 7.5 mV picks code 11
+    slow = part(0.88001, step=0.007485)
+    found = trim.trim(slow)
+    assert (found.code, found.passed) == (11, True)
+    assert found.confirm == pytest.approx(0.902465)
+    assert slow(10, 0.2) - trim.CENTER < -trim.WINDOW
 
 
 def test_aim_moves_the_code_and_is_bounded():

@@ -90,15 +90,15 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 
 | item | value |
 |---|---|
-| duty of phase A, phase B (slow_hot) | 0.328, 0.452 |
+| duty of phase A, phase B (slow_hot) | 0.364, 0.453 |
 | C1, C2, C3 | 44, 22, 22 units of 30 x 30 um cap_mim_m3_1, 70.75, 35.37, 35.37 pF at the low-capacitance corner |
-| SA1, SB2 (nfet, bootstrapped) | 41.87 um each, 34.8 ohm |
-| SB5 (nfet, bootstrapped) | 20.94 um, 69.6 ohm |
-| SA2, SA3 (nfet, VOUT to VLIM drive) | 20.95 um each, 69.6 ohm |
-| SA4, SA5 (nfet, twice the balance) | 29.25 um each, 34.8 ohm |
-| SB1 (pfet) | 111.21 um, 34.8 ohm |
-| SB3, SB4 (pfet) | 55.61 um, 87.43 um, 69.6 ohm |
-| R_SSL, R_FSL, R_out | 90.5, 85.6, 124.5 ohm |
+| SA1, SB2 (nfet, bootstrapped) | 39.55 um each, 36.8 ohm |
+| SB5 (nfet, bootstrapped) | 19.77 um, 73.6 ohm |
+| SA2, SA3 (nfet, VOUT to VLIM drive) | 19.79 um each, 73.6 ohm |
+| SA4, SA5 (nfet, twice the balance) | 27.63 um each, 36.8 ohm |
+| SB1 (pfet) | 105.05 um, 36.8 ohm |
+| SB3, SB4 (pfet) | 52.52 um, 82.58 um, 73.6 ohm |
+| R_SSL, R_FSL, R_out | 90.5, 86.0, 124.8 ohm |
 
 The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 135.6 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (`signoff sim signoff/pigrail.toml rout --corner slow_hot` with xa23dn and xzreset, schematic; 136 ohm before them, when SA2 and SA3 still conducted early in phase B), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
 

@@ -17,3 +17,7 @@ Each delay is now a res_high_po line (w = 0.35 um, 290, 185 and 105 um long) int
 Before the change the delays were 2.25 and 1.21 ns at slow_hot, where nothing needs them, and duty A was 0.328 there. The sizing reads duty A at slow_hot, so `make sizing` now gives switches about 5.5 % narrower. The comparator resolves in 1.11 ns at slow (comp bench, unchanged), 0.68 ns inside the decision delay. The planted fault phase_start_from_cki gives runts of 1.77 to 1.83 V at the four corners.
 
 The whole IP now draws 25.8 uW with no pulses (noload bench at tt, extracted core) and 17.7 uA with no load, against 24.7 uA before. That is still 0.8 uW over the budget. The two comparators (about 10 uW) and pigrail_ctrl's five flip-flops (about 4 uW) are most of what is left. A tail of 3 um instead of 4 um saves 5 % of the comparator's energy and adds 5 % to its resolution time at slow (comp bench), and that change was not kept.
+
+## After the limiter's own comparator and the sized switches
+
+With pigrail_limcomp in the limiter, the hold of the flying capacitors and the switch widths of the sizing at the longer phase A, the noload bench at tt read 25.004 uW (`signoff sim signoff/pigrail.toml noload --corner tt --out /work/runs/noload_tt`, extracted core), still 4 nW over the row. pigrail_comp's tail is now 3 um instead of 4 um: the comp bench gives 100.4 against 105.6 fJ a cycle at tt and a decision in 1.17 against 1.11 ns at slow, 0.62 ns inside CKD's 1.79 ns (`signoff sim signoff/pigrail.toml comp`, schematic, all four corners decide correctly). A 2 um tail saved 10.6 fJ but took 1.28 ns at slow and was not taken. The noload bench then reads 24.76 uW and 16.92 uA (`--out /work/runs/noload_tt2`, extracted core).
