@@ -4,7 +4,7 @@ pigrail steady state at 0.5 mA
 .include ../spice/pigrail.spice
 .include pigrail_bench.spice
 xdut vin vout 0 clk vref en rst_n trim0 trim1 trim2 trim3 pigrail
-.include pigrail_ic.spice
+.include pigrail_ic_regulated.spice
 .param vdd=1.8
 .param code=8
 .param iload=0.5m

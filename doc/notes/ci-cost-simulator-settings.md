@@ -25,6 +25,20 @@ Five of the twelve startup runs repeated another exactly: the rows at both tempe
 
 The startup bench cannot be shortened: its mean moves by about 1 mV when the window starts earlier. A 1 us steady window varies by 0.5 to 1 point at fast from one microsecond to the next, so the steady bench keeps 3 us. The trim readings' windows are set by their own convergence (three or more burst periods and 1 mV between the window's halves) and were not changed.
 
+## The steady bench's start
+
+A 3 us steady run did not hold the start transient out of its 0.6 to 3 us window. It started with FB at the lowest tap's level and the flying capacitors at the shares of a cold start's fired cycle, so the first bursts differed from the regulated ones. The reference is a 6 us run read from 3.6 to 6 us. The steady bench now starts from benches/pigrail_ic_regulated.spice: FB at 0.4967 of VOUT and the flying capacitors as a fired cycle leaves them in regulation at tt. Extracted core, efficiency in % and mean in V, 0.5 mA:
+
+| case | old start, 0.6 to 3 us | new start, 0.6 to 3 us | 6 us run (old start), 3.6 to 6 us |
+|---|---|---|---|
+| tt, 1.8 V | 61.18, 0.9030 | 62.17, 0.9039 | 62.02, 0.9042 |
+| fast, 1.8 V | 61.50, 0.9031 | 61.74, 0.9036 | 61.83, 0.9037 |
+| fast, 1.9 V | 61.37, 0.9050 | 61.50, 0.9057 | 61.87, 0.9056 |
+
+The 6 us run from the new start reads 61.92 % and 0.9038 V at tt from 3.6 to 6 us. The old start read 0.3 to 0.8 point and up to 1.2 mV low; the new one lies from -0.37 to +0.15 point and within 0.3 mV of the settled figures. The other benches that start near regulation (psrr, loadstep, noload, losses, restart, collapse) keep pigrail_ic.spice; they were not run against a longer reference.
+
+Two runs of the same tt deck, one with a single thread under signoff and one with two, read 61.18 and 61.48 % over the same 0.6 to 3 us window: the burst pattern differs from one numerical path to the next, so a 3 us efficiency figure carries about 0.3 point of scatter. The runs: `signoff sim signoff/pigrail.toml steady --corner tt` and `--corner fast` in copies of the tree (run folders /work/runs/steady_tt, ic_steady_tt, ic_fast, long6_fast, and the decks long_old and long_ic run by ngspice directly), all before pigrail_comp's tail went to 3 um.
+
 ## What is left
 
 The cost of the clean-clone run of this version is in the README's cost section, bench by bench, from `python3 -m pigrail.cost` on its run folders. It is still above 180 CPU-minutes; the item stays open with these attempts (KLU taken; looser time-step control, bypass and Gear rejected; repeated runs removed).
