@@ -167,9 +167,9 @@ test or run that covers it.
    * - R21. VLIM's start-up was never simulated.
      - minor
      - Power-up benches at a 2 us and a 40 ns ramp from 0 V. The 40 ns ramp at fast and 85 C
-       read 2.17 V and 0.276 V until the hold of R19 kept the capacitors empty through the
-       reset; with it 1.928 to 1.929 V and 0.081 to 0.098 V (the note A 40 ns power-up ramp
-       lifted C1 top above VIN).
+       read 2.17 V and 0.276 V before the hold of R19, which works through the reset and
+       halves C1's charge against SB1's conduction while VLIM rises; with it 1.928 to 1.929 V
+       and 0.081 to 0.098 V (the note A 40 ns power-up ramp lifted C1 top above VIN).
      - rows powerup_slow_* and powerup_fast_* at fast, -20 and 85 C
    * - R22. The layout script places and routes by search; 720 fF of drawn driver and bootstrap
        wiring costs 4.5 points of efficiency at tt.
