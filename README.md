@@ -48,16 +48,19 @@ The efficiency row misses at every corner on the extraction. The drawn wiring of
 
 The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, collapse, steady and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS by 20 to 30 mV sees 1.967 V on the schematic and 1.970 V on the extraction, so that row stands open in `signoff/pending` with its three recorded attempts.
 
-The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.spice` does, each supply through its own ammeter. At the corners' own input and 0.5 mA (`signoff sim signoff/pigrail.toml losses --corner slow_hot,tt`, schematic, run before the 6 x 6 um kick and the lighter phase delay cells):
+The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.spice` does, each supply through its own ammeter, and splits each block's input power into its static part (the median power of the cycles that fire nothing and follow a cycle that fired nothing) and its energy per fired cycle, at 0.5 mA and 1.8 V (`signoff sim signoff/pigrail.toml losses --corner tt,slow_hot --at vdd=1.8 --out /work/runs/losses2`, extracted core, this version less the steady bench's new start, which the losses bench does not use):
 
-| block | tt, 1.8 V | slow_hot, 1.7 V |
-|---|---|---|
-| pigrail_core | 634.8 uW | 668.7 uW |
-| of which beyond load, divider and the ideal loss of a 3:5 stage | 92.7 uW | 157.0 uW |
-| pigrail_phase | 34.2 uW | 33.5 uW |
-| pigrail_comp | 5.9 uW | 6.1 uW |
-| pigrail_comp of the limited supply | 6.2 uW | 4.6 uW |
-| pigrail_ctrl | 3.2 uW | 3.9 uW |
+| block | tt: power | static | per fired cycle | slow_hot: power | static | per fired cycle |
+|---|---|---|---|---|---|---|
+| pigrail_core | 701.3 uW | 56.9 uW | 47.1 pJ | 743.3 uW | 76.5 uW | 40.7 pJ |
+| of which beyond load, divider and the ideal loss of a 3:5 stage | 159.2 uW | | | 201.5 uW | | |
+| pigrail_phase | 14.4 uW | 11.6 uW | 0.20 pJ | 14.7 uW | 11.2 uW | 0.21 pJ |
+| pigrail_comp | 5.6 uW | 4.8 uW | 0.05 pJ | 6.1 uW | 5.2 uW | 0.05 pJ |
+| pigrail_limcomp and pigrail_limit | 6.6 uW | 5.2 uW | 0.11 pJ | 5.6 uW | 4.8 uW | 0.05 pJ |
+| pigrail_ctrl | 7.0 uW | 5.7 uW | 0.10 pJ | 7.5 uW | 5.6 uW | 0.11 pJ |
+| efficiency on this bench | 61.45 % | | | 58.05 % | | |
+
+The core's static part at 0.5 mA (56.9 uW at tt) is far above the whole IP's 24.76 uW with no pulses at no load (noload bench). The limiter's pass device sits in the core and recharges VLIM's 600 pF in the cycles after a fired one, so part of each fired cycle's driver energy may appear there; the core's current in those cycles was not measured device by device, and the question stands with the efficiency item in `signoff/pending`.
 
 The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, the planted layout fault is caught by LVS, and that configuration ended SIGNOFF PASS in the clean-clone sign-off run of commit b7acd1b, which gave its area as 572,100 um2 (1417.5 x 403.6 um). With xa23dn and xzreset it ends SIGNOFF PASS again at 570,260 um2 (1417.5 x 402.3 um, `signoff run signoff/pigrail_core.toml`), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it.
 
@@ -102,19 +105,22 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 
 The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 135.6 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V (`signoff sim signoff/pigrail.toml rout --corner slow_hot` with xa23dn and xzreset, schematic; 136 ohm before them, when SA2 and SA3 still conducted early in phase B), which the project row stage_impedance holds to 180 ohm. At the balance it read 149 ohm. The stage bench reads about 6 % above sqrt(R_SSL^2 + R_FSL^2) where the two limits balance, and the switches lose overdrive at 1.65 V.
 
-SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. A second pigrail_comp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less the pass device's drop (about 40 mV at full load by hand estimate). SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
+SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. pigrail_limcomp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less the pass device's drop (about 40 mV at full load by hand estimate). SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
 ### Control
 
 | block | function |
 |---|---|
-| pigrail_phase | buffers CLK into CKI, delays it by 1.4 to 2.2 ns into CKD (phase bench of the clean-clone sign-off run of commit b7acd1b, schematic, fast to slow_hot), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge |
-| pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.6 to 2.4 mV (comparator bench, schematic, slow to fast). A second instance regulates VLIM |
+| pigrail_phase | buffers CLK into CKI, delays it by 1.30 to 1.79 ns into CKD (phase bench, schematic, fast to slow, note "Clock-rate power of pigrail_phase"), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge. Each delay is a res_high_po line into a C-element, so no slow edge draws crowbar current |
+| pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.5 to 2.3 mV, and it decides in 0.40 to 1.17 ns with 100 fJ a cycle at tt (comparator bench with the 3 um tail, schematic, fast to slow) |
+| pigrail_limcomp | the limiter's own StrongARM, lvt input pair of 24 x 2.5 um: 1.90 mV of input offset sigma, 8.62 mV at VLIM (limoffset bench, 16 samples at tt, schematic), where a second pigrail_comp gave 29 mV |
 | pigrail_limit | 1.46 Mohm res_high_po divider of VLIM, 3.91 to 1, with a 13 x 13 um MIM from VLIM to its tap |
 | pigrail_divider | 450 kohm res_high_po string with 15 tapered segments (8 mV a code, 0.836 to 0.956 V), 16 NMOS taps and a 1 pF speed-up capacitor from VOUT to FB |
-| pigrail_ctrl | SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd: FIRE register on CKD, one-hot tap decoder, the precharge state and a count of consecutive fired cycles |
+| pigrail_ctrl | SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd: FIRE register on CKD, one-hot tap decoder, the precharge state, RUN (high once the precharge has ended) and a count of consecutive fired cycles |
 
 After reset the control logic holds pulses off and precharges VOUT through a length-limited PMOS (about 2 mA at tt in an operating-point run of the device, schematic) with the divider at its lowest tap, until the comparator reads VOUT above 0.836 V. Pulsing from 0 V drove the flying-capacitor nodes to -0.7 V and the bootstrapped gates to 2.27 V in the startup bench at tt before the precharge was added (schematic).
+
+While RUN is low (reset, EN low, the precharge) an inverter in pigrail_core on VLIM turns on long-channel hold devices across C1, C2 and C3, cascoded on C1 and C2, and from C2 and C3 bottom to VSS. Without them a long idle at ff and 85 C let SB1 and SB3 leak C1 up to VIN, and the next precharge lifted C1 top above VIN (2.216 V on SA1, idle bench, extracted core, note "A long idle charged C1 to VIN"). The same hold works through a power-up (note "A 40 ns power-up ramp lifted C1 top above VIN").
 
 EN low returns the logic to the same precharge state at the next CKD edge, with the precharge device off while EN stays low. So does an output collapse, taken as 8 fired cycles in a row, which is more than any burst of the startup, restart and collapse benches (at most 5). The precharge device then carries the collapsed output until the comparator reads it above 0.836 V again.
 
@@ -134,7 +140,7 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ### Trim
 
-`pigrail/trim.py` is the production procedure. At 27 C, 1.8 V and 0.2 mA it reads the mean rail at code 8, sets code = 8 + round((0.900 V - V8) / 8 mV) within 0 to 15, and confirms with one more reading, which must lie within 5 mV of 0.900 V. The trim bench (`pigrail/trimbench.py`) runs it against the simulated circuit and then reads the mean at 0.05 and 0.5 mA at the corner's input and temperature, all in one ngspice session so that the mismatch draw holds. Each reading starts close to its own steady state (see the note "Trim readings that spent most of their time leaving the initial state"). FB's initial condition comes from two runs up to the release of reset, so that FB meets the string's ratio when the code's tap takes over, the flying capacitors and VLIM start from the reading before, and VOUT starts a few millivolts above the expected level. A reading at 0.2 mA waits 0.3 us after its first burst and averages whole burst periods over at least 0.5 us whose two halves agree within 1 mV, and one at 0.5 mA waits 0.2 us and averages at least 0.3 us. The heavy reading runs before the light one, which then takes its first two burst periods. The bench of the sign-off run of commit b7acd1b started every reading from one near-regulated state and so waited 1.4 us at 0.2 mA. An earlier one waited 0.5 us and accepted 2 mV, and so read up to about 10 mV low, which is why one code once seemed to move the rail by 10 mV.
+`pigrail/trim.py` is the production procedure. At 27 C, 1.8 V and 0.2 mA it reads the mean rail at code 8, sets code = 8 + round((0.900 V - V8) / 7.5 mV) within 0 to 15, on the step that a code makes in the mean rail at 0.2 mA rather than the divider's 8 mV (note "The trim's step at 0.2 mA"), and confirms with one more reading, which must lie within 5 mV of 0.900 V. The trim bench (`pigrail/trimbench.py`) runs it against the simulated circuit and then reads the mean at 0.05 and 0.5 mA at the corner's input and temperature, all in one ngspice session so that the mismatch draw holds. Each reading starts close to its own steady state (see the note "Trim readings that spent most of their time leaving the initial state"). FB's initial condition comes from two runs up to the release of reset, so that FB meets the string's ratio when the code's tap takes over, the flying capacitors and VLIM start from the reading before, and VOUT starts a few millivolts above the expected level. A reading at 0.2 mA waits 0.3 us after its first burst and averages whole burst periods over at least 0.5 us whose two halves agree within 1 mV, and one at 0.5 mA waits 0.2 us and averages at least 0.3 us. The heavy reading runs before the light one, which then takes its first two burst periods. The bench of the sign-off run of commit b7acd1b started every reading from one near-regulated state and so waited 1.4 us at 0.2 mA. An earlier one waited 0.5 us and accepted 2 mV, and so read up to about 10 mV low, which is why one code once seemed to move the rail by 10 mV.
 
 ## Cost
 

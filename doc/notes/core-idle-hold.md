@@ -33,4 +33,6 @@ With the hold, C1 falls from 1.90 V to 0.57 V in the first 200 ns at fast, and C
 
 The steady bench at tt and 1.8 V on the extracted core reads 60.04 % with the hold, against about 60.7 % before it, 0.66 point lower and outside the 0.3 point that the change was allowed (`signoff sim signoff/pigrail.toml steady --corner tt --at vdd=1.8`). The cause is not shown by a run. The devices' own load is estimated at a few femtofarads of junction on flying nodes of several hundred, and about 15 fF of wiring between HOLD and the driver nets, well under a tenth of a point. The layout script, however, inserted the hold devices into the switch row beside the first switch on their plates, which moved the pigrail_shift and pigrail_boot cells of that row 29.6 um to the right and the channel 2 um up, so the drawn wiring of the drivers changed with them. Appending the devices at the row's end keeps every cell's x position (compared in the GDS), but that layout was neither extracted nor simulated.
 
+After the merge, with the hold drawn beside the switches as above and the switch widths of the sizing at the longer phase A, the same steady bench read 61.18 % at tt (`signoff sim signoff/pigrail.toml steady --corner tt --out /work/runs/steady_tt`, extracted core, before the steady bench's new start), so the 0.66 point is not lost in this version; which of the two changes moved it was not separated.
+
 The restart bench still passes at tt with the hold: 0.903 and 0.902 V, 0.069 and 0.073 V of excursion and 1.832 and 1.834 V of stress at -20 and 85 C (`signoff sim signoff/pigrail.toml restart --corner tt`, extracted). `signoff run signoff/pigrail_core.toml` ends SIGNOFF PASS on the layout with the hold inserted beside the switches (core_impedance 100.95 to 132.36 ohm, worst at slow_hot).
