@@ -67,11 +67,13 @@ The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.sp
 | pigrail_ctrl | 7.0 uW | 5.7 uW | 0.10 pJ | 7.5 uW | 5.6 uW | 0.11 pJ |
 | efficiency on this bench | 61.45 % | | | 58.05 % | | |
 
-The core's static part at 0.5 mA (56.9 uW at tt) is far above the whole IP's 24.76 uW with no pulses at no load (noload bench). The limiter's pass device sits in the core and recharges VLIM's 600 pF in the cycles after a fired one, so part of each fired cycle's driver energy may appear there; the core's current in those cycles was not measured device by device, and the question stands with the efficiency item in `signoff/pending`.
+The core's static part at 0.5 mA (56.9 uW at tt) is far above the whole IP's 24.77 uW with no pulses at no load (noload bench, clean-clone run of 3a5c235). The limiter's pass device sits in the core and recharges VLIM's 600 pF in the cycles after a fired one, so part of each fired cycle's driver energy may appear there; the core's current in those cycles was not measured device by device, and the question stands with the efficiency item in `signoff/pending`.
 
 The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, and the planted layout fault is caught by LVS. In the clean-clone run of 3a5c235 that configuration ended SIGNOFF PASS at 575,930 um2 (1417.5 x 406.3 um, with the hold devices), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it. The layout script still places by search and routes through a channel; its replacement by a hand floorplan is the next piece of work (review finding R22).
 
 ![Layout of pigrail_core](doc/layout_core.png)
+
+The layout picture comes from `make layout-png` on the layout of this version, with the hold devices; the script that draws it is to be replaced by a hand floorplan.
 
 ![Cold start at tt](doc/startup_tt.png)
 
