@@ -663,7 +663,7 @@ def decap(decaps, height, ground, ext_left=0.0, ext_top=0.0):
     while fill(n_seg) is None:
         n_seg += 1
     width = 0.6 + n_seg * (seg_w + 1.4)
-    gates = sorted({d.g for d in decaps}, key=lambda g: g not in ("vout",))
+    gates = sorted({d.g for d in decaps}, key=lambda g: (g != "vout", g))
     pattern = [net for g in gates for net in (ground, g)]
     straps, spans = [], []
     for start, stop, top in ((ext_left, 0.0, ext_top), (0.0, width, height)):
