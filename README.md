@@ -14,46 +14,46 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` at commit 3a5c235 (empty HOME, 8 cores), which runs `signoff run` on each configuration: `signoff/pigrail.toml` ended SIGNOFF OPEN (35 of 43 items; efficiency and stress_psrr missed and in `signoff/pending`, the model, logic and flow rows not built) and `signoff/pigrail_core.toml` SIGNOFF PASS. Every whole-circuit bench simulates the drawn core extracted by Magic with capacitance only, and the other blocks (phase, comparators, limiter, divider and the synthesised control) from their schematics; signoff's table calls those rows "on the schematic" since not every cell is extracted. Each cell gives the range over the corners that its row names, with the corner of the worst figure. Every row at every corner is in build/signoff/pigrail/spec/table.md of a run. No figure comes from the model, which is not built yet, and no schematic-only run of this version was made, so the schematic column of earlier versions is dropped.
+The figures below are from the clean-clone run of `.ci/run` at commit d71e92b (empty HOME, 8 cores), which runs `signoff run` on each configuration: `signoff/pigrail.toml` ended SIGNOFF OPEN (35 of 43 items; efficiency and stress_psrr missed and in `signoff/pending`, the model, logic and flow rows not built). Earlier clean-clone runs of this version (3a5c235, 7301044) each drew another layout, since the layout script ordered the decap straps by Python's string hashing (note "The layout changed from one run to the next"); d71e92b fixes the order, and its figures equal those of the run of 7301044 in every row. Every whole-circuit bench simulates the drawn core extracted by Magic with capacitance only, and the other blocks (phase, comparators, limiter, divider and the synthesised control) from their schematics; signoff's table calls those rows "on the schematic" since not every cell is extracted. Each cell gives the range over the corners that its row names, with the corner of the worst figure. Every row at every corner is in build/signoff/pigrail/spec/table.md of a run. No figure comes from the model, which is not built yet, and no schematic-only run of this version was made, so the schematic column of earlier versions is dropped.
 
 Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `make layout`) merges each group of parallel fingers into one instance with m. signoff matches that netlist against the schematic and Magic's own capacitance before each run.
 
-| row | limit | extracted core, clean-clone run of 3a5c235 |
+| row | limit | extracted core, clean-clone run of d71e92b |
 |---|---|---|
-| regulates_typical (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9039 V at tt |
+| regulates_typical (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9040 V at tt |
 | regulates | 0.85 to 0.95 V | 0.8999 (slow_hot) to 0.9054 V (fast) |
-| efficiency at 0.5 mA, 1.8 V | at least 62 % | 58.7 % (slow_hot), 59.4 % (slow), 61.8 % (tt), 61.9 % (fast), open |
-| ripple at 0.5 mA | at most 40 mV | 8.3 to 21.5 mV (fast) |
-| supply_rejection, 1 MHz output for 50 mV on VIN | at most 5 mV | 0.73 to 0.89 mV (tt) |
+| efficiency at 0.5 mA, 1.8 V | at least 62 % | 58.5 % (slow_hot), 59.3 % (slow), 61.8 % (tt), 62.1 % (fast), open |
+| ripple at 0.5 mA | at most 40 mV | 8.3 to 21.8 mV (fast) |
+| supply_rejection, 1 MHz output for 50 mV on VIN | at most 5 mV | 0.68 to 0.90 mV (tt) |
 | load_step | at most 50 mV | 5.3 to 11.2 mV (fast) |
 | no_load_current (tt, 27 C) | at most 30 uA | 16.9 uA |
-| static_power (project row, noload bench, tt) | at most 25 uW | 24.77 uW |
-| trimmed_light (4 samples a corner) | +-15 mV | -10.6 (slow, sample 3) to +6.8 mV |
-| trimmed_heavy (4 samples a corner) | +-15 mV | -14.6 (slow, sample 3) to +2.0 mV |
-| trim_pass (project row, every sample) | 1 | 1 in 16 of 16; the closest confirmation -4.9 mV (fast, sample 1) |
+| static_power (project row, noload bench, tt) | at most 25 uW | 24.76 uW |
+| trimmed_light (4 samples a corner) | +-15 mV | -10.5 (slow, sample 3) to +6.7 mV |
+| trimmed_heavy (4 samples a corner) | +-15 mV | -14.98 (slow, sample 3) to +2.9 mV |
+| trim_pass (project row, every sample) | 1 | 1 in 16 of 16; confirmations -3.5 to +3.9 mV |
 | untrimmed spread at code 8, 0.2 mA (reported) | none | -28.1 to +24.6 mV |
 | one_pulse_bursts (project row, tt and fast) | at most 1 | 1 |
-| stage_impedance at 1.65 V (project row, slow_hot) | at most 180 ohm | 121.0 ohm |
+| stage_impedance at 1.65 V (project row, slow_hot) | at most 180 ohm | 121.1 ohm |
 | core_impedance at 1.65 V (pigrail_core.toml) | at most 180 ohm | 107.2 (tt), 112.9 (slow), 119.7 (fast), 136.1 ohm (slow_hot) |
-| stress_startup (every MOS of the core; corners, tt at -20 and 85 C, fast at -20 C) | at most 1.95 V | 1.931 V (fast), 1.840 V (tt ends), 1.929 V (fast, -20 C) |
-| stress_steady | at most 1.95 V | 1.933 V (fast) |
-| stress_psrr | at most 1.95 V | 1.962 V (fast), open |
+| stress_startup (every MOS of the core; corners, tt at -20 and 85 C, fast at -20 C) | at most 1.95 V | 1.922 V (fast), 1.840 V (tt ends), 1.929 V (fast, -20 C) |
+| stress_steady | at most 1.95 V | 1.922 V (fast) |
+| stress_psrr | at most 1.95 V | 1.963 V (fast), open |
 | limiter_stress (firing every cycle, 4 samples at fast) | at most 1.95 V | 1.928 to 1.931 V |
 | rail_excursion (cold start, same conditions as its stress rows) | at most 0.3 V | 0.095 V (fast), 0.073 V (tt ends), 0.085 V (fast, -20 C) |
-| restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.890 to 0.907 V, 0.095 V, 1.927 V (fast, -20 C) |
+| restart_regulates, restart_excursion, restart_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.892 to 0.907 V, 0.095 V, 1.937 V (fast, -20 C) |
 | idle_stress, idle_excursion (restart from the idle state, tt and fast, fast at -20 C) | 1.95 V, 0.3 V | 1.929 V (fast, -20 C), 0.096 V (fast) |
-| collapse_regulates, collapse_excursion, collapse_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.893 to 0.903 V, 0.117 V, 1.933 V |
-| powerup_slow_stress, _excursion (2 us ramp, fast at -20 and 85 C) | 1.95 V, 0.3 V | 1.928 V, 0.095 V |
-| powerup_fast_stress, _excursion (40 ns ramp, fast at -20 and 85 C) | 1.95 V, 0.3 V | 1.935 V (-20 C), 0.098 V |
+| collapse_regulates, collapse_excursion, collapse_stress | 0.85 to 0.95 V, 0.3 V, 1.95 V | 0.892 to 0.904 V, 0.117 V, 1.933 V |
+| powerup_slow_stress, _excursion (2 us ramp, fast at -20 and 85 C) | 1.95 V, 0.3 V | 1.933 V, 0.095 V |
+| powerup_fast_stress, _excursion (40 ns ramp, fast at -20 and 85 C) | 1.95 V, 0.3 V | 1.935 V (-20 C), 0.097 V |
 | skipped_cycle_runt (phase bench) | at most 0.2 V | 1.2 mV (slow_hot, block bench) |
 | comp_offset_sigma (reported, 16 samples at tt) | none | 7.47 mV (block bench) |
 | limiter_offset_sigma, limiter_threshold_sigma (reported, 16 samples at tt) | none | 1.90 mV at the input, 8.62 mV at VLIM (block bench) |
 
-The trimmed rows hold with little room at one sample: slow sample 3 trims to -3.7 mV at 27 C and then reads -14.6 mV at 0.5 mA and -10.6 mV at 0.05 mA at -20 C and 1.7 V, where the other slow samples move by -2.4 to -6.9 mV. The rail's step a code at 0.2 mA spans 6.9 to 8.0 mV over the sixteen samples (6.9 mV at fast sample 1, which confirmed 0.1 mV inside the window). Both are in `signoff/pending` under trim_range, since the model's trim yield, which would show how often such parts fail, is not built yet. The samples are probably not the parts of earlier runs: the devices added in this version come before the comparator in the netlist and draw their mismatch from the same seeded sequence, so an earlier run's sample 3 is likely another part (not checked device by device).
+The trimmed rows hold with almost no room at one sample: slow sample 3 trims to -3.2 mV at 27 C and then reads -14.98 mV at 0.5 mA and -10.5 mV at 0.05 mA at -20 C and 1.7 V, where the other slow samples move by -3.2 to -7.1 mV at 0.5 mA. The rail's step a code at 0.2 mA spans 7.3 to 8.1 mV over the sixteen samples (6.9 to 8.0 mV on the layout of 3a5c235, where fast sample 1 confirmed 0.1 mV inside the window). Both are in `signoff/pending` under trim_range, since the model's trim yield, which would show how often such parts fail, is not built yet. The samples are probably not the parts of earlier runs: the devices added in this version come before the comparator in the netlist and draw their mismatch from the same seeded sequence, so an earlier run's sample 3 is likely another part (not checked device by device).
 
 The efficiency row misses at every corner on the extraction. The drawn wiring of the drivers and bootstraps, whose nets swing near or above VIN in every fired cycle, costs about 4.5 points at tt (note "Efficiency lost to the drawn wiring of the drivers and bootstraps"), and the hand-drawn core that is the next piece of work addresses it. The steady bench now starts from the regulated state, which moved its tt figure from 61.2 to about 62 % in runs of the same circuit (note "Simulator settings and the cost of CI"); the clean-clone run reads 61.8 %, and a 3 us figure scatters by about 0.3 point from one numerical path to the next.
 
-The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, idle, collapse, power-up, steady, limiter and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS sees 1.962 V, so that row stands open in `signoff/pending` with its three recorded attempts.
+The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, idle, collapse, power-up, steady, limiter and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS sees 1.963 V, so that row stands open in `signoff/pending` with its three recorded attempts.
 
 The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.spice` does, each supply through its own ammeter, and splits each block's input power into its static part (the median power of the cycles that fire nothing and follow a cycle that fired nothing) and its energy per fired cycle, at 0.5 mA and 1.8 V (`signoff sim signoff/pigrail.toml losses --corner tt,slow_hot --at vdd=1.8 --out /work/runs/losses2`, extracted core, this version less the steady bench's new start, which the losses bench does not use):
 
@@ -67,9 +67,9 @@ The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.sp
 | pigrail_ctrl | 7.0 uW | 5.7 uW | 0.10 pJ | 7.5 uW | 5.6 uW | 0.11 pJ |
 | efficiency on this bench | 61.45 % | | | 58.05 % | | |
 
-The core's static part at 0.5 mA (56.9 uW at tt) is far above the whole IP's 24.77 uW with no pulses at no load (noload bench, clean-clone run of 3a5c235). The limiter's pass device sits in the core and recharges VLIM's 600 pF in the cycles after a fired one, so part of each fired cycle's driver energy may appear there; the core's current in those cycles was not measured device by device, and the question stands with the efficiency item in `signoff/pending`.
+The core's static part at 0.5 mA (56.9 uW at tt) is far above the whole IP's 24.76 uW with no pulses at no load (noload bench, clean-clone run of d71e92b). The limiter's pass device sits in the core and recharges VLIM's 600 pF in the cycles after a fired one, so part of each fired cycle's driver energy may appear there; the core's current in those cycles was not measured device by device, and the question stands with the efficiency item in `signoff/pending`.
 
-The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, and the planted layout fault is caught by LVS. In the clean-clone run of 3a5c235 that configuration ended SIGNOFF PASS at 575,930 um2 (1417.5 x 406.3 um, with the hold devices), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it. The layout script still places by search and routes through a channel; its replacement by a hand floorplan is the next piece of work (review finding R22).
+The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, and the planted layout fault is caught by LVS. In the clean-clone run of d71e92b that configuration ended SIGNOFF PASS at 575,930 um2 (1417.5 x 406.3 um, with the hold devices), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it. The layout script still places by search and routes through a channel; its replacement by a hand floorplan is the next piece of work (review finding R22).
 
 ![Layout of pigrail_core](doc/layout_core.png)
 
@@ -112,7 +112,7 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 | SB3, SB4 (pfet) | 52.52 um, 82.58 um, 73.6 ohm |
 | R_SSL, R_FSL, R_out | 90.5, 86.0, 124.8 ohm |
 
-The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 121.0 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V on the extracted core (clean-clone run of 3a5c235, with the narrower switches that the longer phase A of the resistive delays gives; 135.6 ohm on the schematic of the version before, whose phase A at slow_hot was 0.328), which the project row stage_impedance holds to 180 ohm. An earlier version at the balance of SA4 and SA5 read 149 ohm.
+The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 121.1 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V on the extracted core (clean-clone run of d71e92b, with the narrower switches that the longer phase A of the resistive delays gives; 135.6 ohm on the schematic of the version before, whose phase A at slow_hot was 0.328), which the project row stage_impedance holds to 180 ohm. An earlier version at the balance of SA4 and SA5 read 149 ohm.
 
 SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. pigrail_limcomp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less the pass device's drop (about 40 mV at full load by hand estimate). SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
@@ -153,32 +153,32 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 
 ## Cost
 
-The clean-clone run of `.ci/run` at commit 3a5c235 (empty HOME, 8 cores, extracted core) took 1:04:37 of wall time and 23,102 s (385 minutes) of user CPU under `/usr/bin/time -v`, against 432 minutes at commit 58031fe and the 180 that CI must stay within on a 2-core machine, so `ci_cost` stays open in `signoff/pending`. Every run uses the KLU solver, which gives the same timepoints and figures at about 0.73 of the CPU, and each startup condition runs once; looser time-step control, device bypass and Gear integration moved the figures and were not taken (note "Simulator settings and the cost of CI"). The benches added in this version (idle, power-up, limiter, limoffset) cost 29 CPU-minutes of it.
+The clean-clone run of `.ci/run` at commit d71e92b (empty HOME, 8 cores, extracted core) took 1:08:06 of wall time and 22,204 s (370 minutes) of user CPU under `/usr/bin/time -v`; the runs of 3a5c235 and 7301044 took 385 and 350 minutes. That is against 432 minutes at commit 58031fe and the 180 that CI must stay within on a 2-core machine, so `ci_cost` stays open in `signoff/pending`. Every run uses the KLU solver, which gives the same timepoints and figures at about 0.73 of the CPU, and each startup condition runs once; looser time-step control, device bypass and Gear integration moved the figures and were not taken (note "Simulator settings and the cost of CI"). The benches added in this version (idle, power-up, limiter, limoffset) cost about 30 CPU-minutes of it.
 
-Each bench's runs, simulated microseconds and CPU-minutes in that run, from `python3 -m pigrail.cost build/signoff/pigrail/spec build/signoff/pigrail_core/spec` (a deck's time is the span from the deck that signoff writes to the end of its log, one single-threaded ngspice each, eight at a time; a trim sample gives its own CPU). The table's total is below the run's user CPU by the tests, synthesis, sizing, layout, extraction and matching, about 20 minutes:
+Each bench's runs, simulated microseconds and CPU-minutes in the run of d71e92b, from `python3 -m pigrail.cost build/signoff/pigrail/spec build/signoff/pigrail_core/spec` (a deck's time is the span from the deck that signoff writes to the end of its log, one single-threaded ngspice each, eight at a time; a trim sample gives its own CPU). The table's total is below the run's user CPU by the tests, synthesis, sizing, layout, extraction and matching, about 18 minutes:
 
 | bench | runs | simulated us | CPU-minutes |
 |---|---|---|---|
-| pigrail: trim | 16 | 77.4 | 134.5 |
-| pigrail: startup | 7 | 24.5 | 46.7 |
-| pigrail: steady | 8 | 24.0 | 46.3 |
-| pigrail: psrr | 4 | 17.6 | 30.6 |
-| pigrail_core: core_rout | 4 | 6.0 | 23.1 |
-| pigrail: restart | 6 | 13.2 | 18.4 |
-| pigrail: loadstep | 4 | 12.4 | 16.0 |
-| pigrail: collapse | 4 | 5.6 | 10.2 |
-| pigrail: limoffset | 16 | 97.6 | 8.0 |
-| pigrail: powerup_slow | 2 | 7.2 | 7.2 |
-| pigrail: idle | 3 | 4.8 | 7.1 |
+| pigrail: trim | 16 | 78.6 | 113.1 |
+| pigrail: startup | 7 | 24.5 | 47.2 |
+| pigrail: steady | 8 | 24.0 | 43.1 |
+| pigrail: psrr | 4 | 17.6 | 29.9 |
+| pigrail_core: core_rout | 4 | 6.0 | 28.7 |
+| pigrail: restart | 6 | 13.2 | 22.2 |
+| pigrail: loadstep | 4 | 12.4 | 16.3 |
+| pigrail: collapse | 4 | 5.6 | 11.0 |
+| pigrail: idle | 3 | 4.8 | 8.1 |
+| pigrail: powerup_slow | 2 | 7.2 | 7.6 |
+| pigrail: limoffset | 16 | 97.6 | 7.4 |
 | pigrail: offset | 16 | 97.6 | 5.9 |
-| pigrail: powerup_fast | 2 | 3.2 | 4.6 |
-| pigrail: noload | 1 | 2.0 | 2.4 |
-| pigrail: limiter | 4 | 4.0 | 2.3 |
-| pigrail: phase | 4 | 0.7 | 1.3 |
-| pigrail: rout | 1 | 1.5 | 0.6 |
-| all | 102 | 399.4 | 365.3 |
+| pigrail: powerup_fast | 2 | 3.2 | 4.3 |
+| pigrail: noload | 1 | 2.0 | 2.5 |
+| pigrail: limiter | 4 | 4.0 | 2.4 |
+| pigrail: phase | 4 | 0.7 | 1.5 |
+| pigrail: rout | 1 | 1.5 | 0.8 |
+| all | 102 | 400.5 | 351.9 |
 
-The trim samples are over a third of the whole; the steady bench's efficiency row at 1.8 V repeats its tt run (eight runs, seven conditions), since the locked rows ask for both.
+The trim samples are about a third of the whole; the steady bench's efficiency row at 1.8 V repeats its tt run (eight runs, seven conditions), since the locked rows ask for both. A deck's CPU varies by some 10 to 20 % between runs with the machine's load (trim 134.5 CPU-minutes in the run of 3a5c235).
 
 ## Reference
 
