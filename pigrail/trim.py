@@ -14,9 +14,8 @@ AIM_RANGE = 0.002
 READING_UNCERTAINTY = 0.001
 WINDOW = STEP / 2 + READING_UNCERTAINTY
 # The divider moves the comparator's level by STEP a code, but the mean rail at 0.2 mA moves by
-# less, since the mean's offset above the level shrinks as the level rises (review finding R25: two
-# codes moved a slow_hot sample by 14.97 mV). Rounding on STEP put that part 5.02 mV from the aim;
-# rounding on the rail's own step puts each reading's nearest code within half of it
+# less (review finding R25: two codes moved a slow_hot sample by 14.97 mV; 7.3 to 8.1 mV a code over
+# the sign-off's sixteen samples). Rounding on STEP put that part 5.02 mV from the aim
 READ_STEP = 0.0075
 
 

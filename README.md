@@ -49,7 +49,7 @@ Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `m
 | comp_offset_sigma (reported, 16 samples at tt) | none | 7.47 mV (block bench) |
 | limiter_offset_sigma, limiter_threshold_sigma (reported, 16 samples at tt) | none | 1.90 mV at the input, 8.62 mV at VLIM (block bench) |
 
-The trimmed rows hold with almost no room at one sample: slow sample 3 trims to -3.2 mV at 27 C and then reads -14.98 mV at 0.5 mA and -10.5 mV at 0.05 mA at -20 C and 1.7 V, where the other slow samples move by -3.2 to -7.1 mV at 0.5 mA. The rail's step a code at 0.2 mA spans 7.3 to 8.1 mV over the sixteen samples (6.9 to 8.0 mV on the layout of 3a5c235, where fast sample 1 confirmed 0.1 mV inside the window). Both are in `signoff/pending` under trim_range, since the model's trim yield, which would show how often such parts fail, is not built yet. The samples are probably not the parts of earlier runs: the devices added in this version come before the comparator in the netlist and draw their mismatch from the same seeded sequence, so an earlier run's sample 3 is likely another part (not checked device by device).
+The trimmed rows hold with almost no room at one sample: slow sample 3 trims to -3.2 mV at 27 C and then reads -14.98 mV at 0.5 mA and -10.5 mV at 0.05 mA at -20 C and 1.7 V, where the other slow samples move by -3.2 to -7.1 mV at 0.5 mA. The rail's step a code at 0.2 mA spans 7.3 to 8.1 mV over the sixteen samples (6.9 to 8.0 mV on the layout of 3a5c235, where fast sample 1 confirmed 0.1 mV inside the window). Both rows are met, so neither stands in `signoff/pending`; they are written down here and in the note "The trim's step at 0.2 mA" until the model's trim yield, not built yet, shows how often such parts fail. The samples are probably not the parts of earlier runs: the devices added in this version come before the comparator in the netlist and draw their mismatch from the same seeded sequence, so an earlier run's sample 3 is likely another part (not checked device by device).
 
 The efficiency row misses at every corner on the extraction. The drawn wiring of the drivers and bootstraps, whose nets swing near or above VIN in every fired cycle, costs about 4.5 points at tt (note "Efficiency lost to the drawn wiring of the drivers and bootstraps"), and the hand-drawn core that is the next piece of work addresses it. The steady bench now starts from the regulated state, which moved its tt figure from 61.2 to about 62 % in runs of the same circuit (note "Simulator settings and the cost of CI"); the clean-clone run reads 61.8 %, and a 3 us figure scatters by about 0.3 point from one numerical path to the next.
 

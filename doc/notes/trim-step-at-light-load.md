@@ -12,6 +12,8 @@ Fix: pigrail/trim.py computes the code on the rail's own step at the tester's lo
 
 The same run reads an untrimmed spread of -28.2 to +40.9 mV at code 8, sigma 23.9 mV over the eight samples, against 14.4 mV in the review's run of the earlier version; one sample needed code 3, five codes from the centre. With 7.5 mV a code the codes reach 60 mV either side, so a 2.5 sigma part at that spread is near the end of the range. The cause of the larger spread is not analysed here, and the trim yield over many samples is the model's (in the open items).
 
-In the clean-clone run of `.ci/run` at commit 3a5c235 all sixteen samples pass, but the step that each sample's two readings show spans 6.9 to 8.0 mV a code: 6.9 mV at fast sample 1, which moved three codes and confirmed at -4.9 mV, where the divider's 8 mV would have chosen the same code. Codes moved upwards show the smaller steps (6.9 to 7.9 mV), codes moved downwards 7.8 to 8.0 mV. A single step for the computation cannot follow that spread, and a computation that adapts to the reading was not made; the item stands in `signoff/pending` (trim_range) until the model's trim yield shows how often it fails.
+In the clean-clone run of `.ci/run` at commit 3a5c235 all sixteen samples pass, but the step that each sample's two readings show spans 6.9 to 8.0 mV a code: 6.9 mV at fast sample 1, which moved three codes and confirmed at -4.9 mV, where the divider's 8 mV would have chosen the same code. Codes moved upwards show the smaller steps (6.9 to 7.9 mV), codes moved downwards 7.8 to 8.0 mV. A single step for the computation cannot follow that spread, and a computation that adapts to the reading was not made; it is written down here until the model's trim yield shows how often it fails.
 
 That run drew its own layout (note The layout changed from one run to the next). On the fixed layout of commit d71e92b the steps span 7.3 to 8.1 mV, every confirmation lies within -3.5 to +3.9 mV, and fast sample 1 takes code 12 and confirms at +3.1 mV.
+
+On that layout slow sample 3 trims to -3.2 mV and reads -14.98 mV at 0.5 mA and -10.5 mV at 0.05 mA at -20 C and 1.7 V: the trimmed_heavy row is met with 0.02 mV of room (-14.61 mV on the layout of 3a5c235). The fix here is a single calibrated step, taken from one slow_hot sample; a step that follows the reading, or the model's yield over many parts, is the deeper remedy and is not built.
