@@ -129,7 +129,7 @@ SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstr
 
 After reset the control logic holds pulses off and precharges VOUT through a length-limited PMOS (about 2 mA at tt in an operating-point run of the device, schematic) with the divider at its lowest tap, until the comparator reads VOUT above 0.836 V. Pulsing from 0 V drove the flying-capacitor nodes to -0.7 V and the bootstrapped gates to 2.27 V in the startup bench at tt before the precharge was added (schematic).
 
-While RUN is low (reset, EN low, the precharge) an inverter in pigrail_core on VLIM turns on long-channel hold devices across C1, C2 and C3, cascoded on C1 and C2, and from C2 and C3 bottom to VSS. Without them a long idle at ff and 85 C let SB1 and SB3 leak C1 up to VIN, and the next precharge lifted C1 top above VIN (2.216 V on SA1, idle bench, extracted core, note "A long idle charged C1 to VIN"). The same hold works through a power-up (note "A 40 ns power-up ramp lifted C1 top above VIN").
+While RUN is low (reset, EN low, the precharge) an inverter in pigrail_core on VLIM turns on long-channel hold devices across C1, C2 and C3, cascoded on C1 and C2, and from C2 and C3 bottom to VSS. The limiter, and with it VLIM and the hold, works only while CLK runs. A start after CLK has stopped, with RST_N released as CLK resumes, puts the core's devices above their 1.95 V rating. Without the hold devices a long idle at ff and 85 C let SB1 and SB3 leak C1 up to VIN, and the next precharge lifted C1 top above VIN (2.216 V on SA1, idle bench, extracted core, note "A long idle charged C1 to VIN"). The same hold works through a power-up (note "A 40 ns power-up ramp lifted C1 top above VIN").
 
 EN low returns the logic to the same precharge state at the next CKD edge, with the precharge device off while EN stays low. So does an output collapse, taken as 8 fired cycles in a row, which is more than any burst of the startup, restart and collapse benches (at most 5). The precharge device then carries the collapsed output until the comparator reads it above 0.836 V again.
 
@@ -140,7 +140,7 @@ EN low returns the logic to the same precharge state at the next CKD edge, with 
 | VIN | supply | 1.7 to 1.9 V |
 | VOUT | output | 0.900 V, 0 to 0.5 mA, 1 nF outside |
 | VSS | ground | 0 V |
-| CLK | input | 50 MHz, VIN levels |
+| CLK | input | 50 MHz, VIN levels, running whenever VIN is present |
 | VREF | input | 0.450 V |
 | EN, RST_N | input | VIN levels |
 | TRIM0 to TRIM3 | input | VIN levels, static |
