@@ -198,8 +198,8 @@ test or run that covers it.
        0.2 mA).
      - trim tests (the R25 case), row trim_pass at every sample and corner, and a run of eight
        samples at slow_hot
-   * - R26. ss, 1.7 V, -20 C: CLK resumed after stopping, as RST_N rose; VLIM had drained
-       to 0 V, the hold had no supply, and SA1 read 2.15 V.
+   * - R26. ss, 1.7 V, -20 C, extracted core: CLK restarted as RST_N rose. VLIM was 0 V,
+       the hold unpowered, and SA1 read 2.15 V.
      - serious
      - CLK runs whenever VIN is present (Ports table).
-     - no bench
+     - no bench, one run outside CI

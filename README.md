@@ -51,7 +51,7 @@ Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `m
 
 The trimmed rows hold with almost no room at one sample: slow sample 3 trims to -3.2 mV at 27 C and then reads -14.98 mV at 0.5 mA and -10.5 mV at 0.05 mA at -20 C and 1.7 V, where the other slow samples move by -3.2 to -7.1 mV at 0.5 mA. The rail's step a code at 0.2 mA spans 7.3 to 8.1 mV over the sixteen samples (6.9 to 8.0 mV on the layout of 3a5c235, where fast sample 1 confirmed 0.1 mV inside the window). Both rows are met, so neither stands in `signoff/pending`; they are written down here and in the note "The trim's step at 0.2 mA" until the model's trim yield, not built yet, shows how often such parts fail. The samples are probably not the parts of earlier runs: the devices added in this version come before the comparator in the netlist and draw their mismatch from the same seeded sequence, so an earlier run's sample 3 is likely another part (not checked device by device).
 
-The efficiency row misses at every corner on the extraction. The drawn wiring of the drivers and bootstraps, whose nets swing near or above VIN in every fired cycle, costs about 4.5 points at tt (note "Efficiency lost to the drawn wiring of the drivers and bootstraps"), and the hand-drawn core that is the next piece of work addresses it. The steady bench now starts from the regulated state, which moved its tt figure from 61.2 to about 62 % in runs of the same circuit (note "Simulator settings and the cost of CI"); the clean-clone run reads 61.8 %, and a 3 us figure scatters by about 0.3 point from one numerical path to the next.
+The efficiency row misses at slow_hot, slow and tt on the extraction and is met at fast. The drawn wiring of the drivers and bootstraps, whose nets swing near or above VIN in every fired cycle, costs about 4.5 points at tt (note "Efficiency lost to the drawn wiring of the drivers and bootstraps"), and the hand-drawn core that is the next piece of work addresses it. The steady bench now starts from the regulated state, which moved its tt figure from 61.2 to about 62 % in runs of the same circuit (note "Simulator settings and the cost of CI"); the clean-clone run reads 61.8 %, and a 3 us figure scatters by about 0.3 point from one numerical path to the next.
 
 The stress figure covers every MOS of pigrail_core, gate to source, gate to drain and drain to source, on the startup, restart, idle, collapse, power-up, steady, limiter and psrr benches. At the supply-rejection bench's crest at the fast corner the input itself reaches 1.951 V, and a PMOS gate pulled to VSS by an edge that undershoots VSS sees 1.963 V, so that row stands open in `signoff/pending` with its three recorded attempts.
 
@@ -120,14 +120,14 @@ SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstr
 
 | block | function |
 |---|---|
-| pigrail_phase | buffers CLK into CKI, delays it by 1.30 to 1.79 ns into CKD (phase bench, schematic, fast to slow, note "Clock-rate power of pigrail_phase"), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge. Each delay is a res_high_po line into a C-element, so no slow edge draws crowbar current |
-| pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.5 to 2.3 mV, and it decides in 0.40 to 1.17 ns with 100 fJ a cycle at tt (comparator bench with the 3 um tail, schematic, fast to slow) |
+| pigrail_phase | buffers CLK into CKI, delays it by 1.30 to 1.79 ns into CKD (phase bench, schematic, fast to slow, clean-clone run of 605d0d9, note "Clock-rate power of pigrail_phase"), and forms PHA from a later copy of CKD gated by FIRE up to the falling clock edge and PHB from the end of PHA plus a dead time to the next rising edge. Each delay is a res_high_po line into a C-element, so no slow edge draws crowbar current |
+| pigrail_comp | PMOS-input StrongARM on CKI with an SR latch; 1 pF on each input gate holds the kick of each evaluation to 1.5 to 2.3 mV, and it decides in 0.40 to 1.17 ns with 100 fJ a cycle at tt (comparator bench, schematic, fast to slow, `signoff sim signoff/pigrail.toml comp --corner tt,slow,slow_hot,fast --out /work/runs/comp` at 605d0d9) |
 | pigrail_limcomp | the limiter's own StrongARM, lvt input pair of 24 x 2.5 um: 1.90 mV of input offset sigma, 8.62 mV at VLIM (limoffset bench, 16 samples at tt, schematic), where a second pigrail_comp gave 29 mV |
 | pigrail_limit | 1.46 Mohm res_high_po divider of VLIM, 3.91 to 1, with a 13 x 13 um MIM from VLIM to its tap |
 | pigrail_divider | 450 kohm res_high_po string with 15 tapered segments (8 mV a code, 0.836 to 0.956 V), 16 NMOS taps and a 1 pF speed-up capacitor from VOUT to FB |
 | pigrail_ctrl | SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd: FIRE register on CKD, one-hot tap decoder, the precharge state, RUN (high once the precharge has ended) and a count of consecutive fired cycles |
 
-After reset the control logic holds pulses off and precharges VOUT through a length-limited PMOS (about 2 mA at tt in an operating-point run of the device, schematic) with the divider at its lowest tap, until the comparator reads VOUT above 0.836 V. Pulsing from 0 V drove the flying-capacitor nodes to -0.7 V and the bootstrapped gates to 2.27 V in the startup bench at tt before the precharge was added (schematic).
+After reset the control logic holds pulses off and precharges VOUT through a length-limited PMOS (2.0 mA at tt with VOUT anywhere from 0 to 0.84 V, DC sweep of the device alone, schematic, run at 605d0d9 in /work/runs/pre_op) with the divider at its lowest tap, until the comparator reads VOUT above 0.836 V. Pulsing from 0 V drove the flying-capacitor nodes to -0.7 V and the bootstrapped gates to 2.27 V in the startup bench at tt before the precharge was added (schematic).
 
 While RUN is low (reset, EN low, the precharge) an inverter in pigrail_core on VLIM turns on long-channel hold devices across C1, C2 and C3, cascoded on C1 and C2, and from C2 and C3 bottom to VSS. The limiter, and with it VLIM and the hold, works only while CLK runs. A start after CLK has stopped, with RST_N released as CLK resumes, puts the core's devices above their 1.95 V rating. Without the hold devices a long idle at ff and 85 C let SB1 and SB3 leak C1 up to VIN, and the next precharge lifted C1 top above VIN (2.216 V on SA1, idle bench, extracted core, note "A long idle charged C1 to VIN"). The same hold works through a power-up (note "A 40 ns power-up ramp lifted C1 top above VIN").
 
@@ -150,6 +150,8 @@ The whole-circuit benches simulate the synthesised control netlist through the k
 ### Trim
 
 `pigrail/trim.py` is the production procedure. At 27 C, 1.8 V and 0.2 mA it reads the mean rail at code 8, sets code = 8 + round((0.900 V - V8) / 7.5 mV) within 0 to 15, on the step that a code makes in the mean rail at 0.2 mA rather than the divider's 8 mV (note "The trim's step at 0.2 mA"), and confirms with one more reading, which must lie within 5 mV of 0.900 V. The trim bench (`pigrail/trimbench.py`) runs it against the simulated circuit and then reads the mean at 0.05 and 0.5 mA at the corner's input and temperature, all in one ngspice session so that the mismatch draw holds. Each reading starts close to its own steady state (see the note "Trim readings that spent most of their time leaving the initial state"). FB's initial condition comes from two runs up to the release of reset, so that FB meets the string's ratio when the code's tap takes over, the flying capacitors and VLIM start from the reading before, and VOUT starts a few millivolts above the expected level. A reading at 0.2 mA waits 0.3 us after its first burst and averages whole burst periods over at least 0.5 us whose two halves agree within 1 mV, and one at 0.5 mA waits 0.2 us and averages at least 0.3 us. The heavy reading runs before the light one, which then takes its first two burst periods. The bench of the sign-off run of commit b7acd1b started every reading from one near-regulated state and so waited 1.4 us at 0.2 mA. An earlier one waited 0.5 us and accepted 2 mV, and so read up to about 10 mV low, which is why one code once seemed to move the rail by 10 mV.
+
+The comparator's kick leaves a mean current in its inputs. In a 2.6 us run at tt and 0.2 mA of the version before the limited supply (one mismatch draw), FB sat 5.1 mV below VOUT/2 and the reference input 2.0 mV below VREF between evaluations, about 45 nA and 18 nA through 112 kohm, which moves the set point by some 6 mV. The trim takes it out at 0.2 mA. How it changes with load and corner has not been analysed, and the trimmed rows, which are met, are the only check of it until the model's set-point error is built.
 
 ## Cost
 
