@@ -14,11 +14,11 @@ pigrail is a hard SKY130 macro that turns a 1.7 to 1.9 V input into a trimmed 0.
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` at commit d71e92b (empty HOME, 8 cores), which runs `signoff run` on each configuration: `signoff/pigrail.toml` ended SIGNOFF OPEN (35 of 43 items; efficiency and stress_psrr missed and in `signoff/pending`, the model, logic and flow rows not built). Earlier clean-clone runs of this version (3a5c235, 7301044) each drew another layout, since the layout script ordered the decap straps by Python's string hashing (note "The layout changed from one run to the next"); d71e92b fixes the order, and its figures equal those of the run of 7301044 in every row. Every whole-circuit bench simulates the drawn core extracted by Magic with capacitance only, and the other blocks (phase, comparators, limiter, divider and the synthesised control) from their schematics; signoff's table calls those rows "on the schematic" since not every cell is extracted. Each cell gives the range over the corners that its row names, with the corner of the worst figure. Every row at every corner is in build/signoff/pigrail/spec/table.md of a run. No figure comes from the model, which is not built yet, and no schematic-only run of this version was made, so the schematic column of earlier versions is dropped.
+The figures below are from the clean-clone run of `.ci/run` at commit f11c036 (empty HOME, the shared lock beside the clone, 8 cores), which runs `signoff run` on each configuration: `signoff/pigrail.toml` ended SIGNOFF OPEN (35 of 43 items; efficiency and stress_psrr missed and in `signoff/pending`, the model, logic and flow rows not built). Earlier clean-clone runs of this version (3a5c235, 7301044) each drew another layout, since the layout script ordered the decap straps by Python's string hashing (note "The layout changed from one run to the next"); d71e92b fixes the order, and its figures equal those of the run of 7301044 in every row. The clean-clone runs of 605d0d9 and f11c036 change only documents since d71e92b, and their figures equal its own in every row. Every whole-circuit bench simulates the drawn core extracted by Magic with capacitance only, and the other blocks (phase, comparators, limiter, divider and the synthesised control) from their schematics; signoff's table calls those rows "on the schematic" since not every cell is extracted. Each cell gives the range over the corners that its row names, with the corner of the worst figure. Every row at every corner is in build/signoff/pigrail/spec/table.md of a run. No figure comes from the model, which is not built yet, and no schematic-only run of this version was made, so the schematic column of earlier versions is dropped.
 
 Magic writes each finger as its own device, and `pigrail/mergepar.py` (run by `make layout`) merges each group of parallel fingers into one instance with m. signoff matches that netlist against the schematic and Magic's own capacitance before each run.
 
-| row | limit | extracted core, clean-clone run of d71e92b |
+| row | limit | extracted core, clean-clone run of f11c036 |
 |---|---|---|
 | regulates_typical (cold start, 0.5 mA, code 8) | 0.85 to 0.95 V | 0.9040 V at tt |
 | regulates | 0.85 to 0.95 V | 0.8999 (slow_hot) to 0.9054 V (fast) |
@@ -67,9 +67,9 @@ The losses bench (`benches/losses.sp`) wires the six blocks as `spice/pigrail.sp
 | pigrail_ctrl | 7.0 uW | 5.7 uW | 0.10 pJ | 7.5 uW | 5.6 uW | 0.11 pJ |
 | efficiency on this bench | 61.45 % | | | 58.05 % | | |
 
-The core's static part at 0.5 mA (56.9 uW at tt) is far above the whole IP's 24.76 uW with no pulses at no load (noload bench, clean-clone run of d71e92b). The limiter's pass device sits in the core and recharges VLIM's 600 pF in the cycles after a fired one, so part of each fired cycle's driver energy may appear there; the core's current in those cycles was not measured device by device, and the question stands with the efficiency item in `signoff/pending`.
+The core's static part at 0.5 mA (56.9 uW at tt) is far above the whole IP's 24.76 uW with no pulses at no load (noload bench, clean-clone run of f11c036). The limiter's pass device sits in the core and recharges VLIM's 600 pF in the cycles after a fired one, so part of each fired cycle's driver energy may appear there; the core's current in those cycles was not measured device by device, and the question stands with the efficiency item in `signoff/pending`.
 
-The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, and the planted layout fault is caught by LVS. In the clean-clone run of d71e92b that configuration ended SIGNOFF PASS at 575,930 um2 (1417.5 x 406.3 um, with the hold devices), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it. The layout script still places by search and routes through a channel; its replacement by a hand floorplan is the next piece of work (review finding R22).
+The drawn core (`make layout`, then `signoff run signoff/pigrail_core.toml`) passes Magic's DRC and the kit's KLayout deck with no error, netgen matches it against the schematic less its estimated wire loads, and the planted layout fault is caught by LVS. In the clean-clone run of f11c036 that configuration ended SIGNOFF PASS at 575,930 um2 (1417.5 x 406.3 um, with the hold devices), most of it the 1.2 nF output decap and the 600 pF of the limited supply, beside the array and never under it. The layout script still places by search and routes through a channel; its replacement by a hand floorplan is the next piece of work (review finding R22).
 
 ![Layout of pigrail_core](doc/layout_core.png)
 
@@ -112,7 +112,7 @@ In phase A, C2 and C3 sit in parallel from VSS to node X and C1 is stacked from 
 | SB3, SB4 (pfet) | 52.52 um, 82.58 um, 73.6 ohm |
 | R_SSL, R_FSL, R_out | 90.5, 86.0, 124.8 ohm |
 
-The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 121.1 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V on the extracted core (clean-clone run of d71e92b, with the narrower switches that the longer phase A of the resistive delays gives; 135.6 ohm on the schematic of the version before, whose phase A at slow_hot was 0.328), which the project row stage_impedance holds to 180 ohm. An earlier version at the balance of SA4 and SA5 read 149 ohm.
+The figures are the sizing run's (`make sizing`, schematic benches at slow_hot). SA4 and SA5 are drawn at twice their balanced width (`GROUND_SCALE` in the Makefile), since at the balance their drop put C2 and C3 bottom 0.21 V below VSS in phase A at the fast corner, and the gates beside those nodes over the devices' rating. The stage bench (`benches/rout.sp`, pigrail_phase driving pigrail_core with FIRE held high, 0.5 mA) reads 121.1 ohm against 0.6 VIN at slow_hot with VIN at 1.65 V on the extracted core (clean-clone run of f11c036, with the narrower switches that the longer phase A of the resistive delays gives; 135.6 ohm on the schematic of the version before, whose phase A at slow_hot was 0.328), which the project row stage_impedance holds to 180 ohm. An earlier version at the balance of SA4 and SA5 read 149 ohm.
 
 SA1, SB2 and SB5 are NMOS switches at VOUT with bootstrapped gates. Each bootstrap capacitor is charged from the limited supply VLIM while its switch is off, and a small latch and gate buffer between its plates drive the gate. The set device and its follower reach the latch through cascodes held at VLIM, so none of them sees the top plate. VLIM feeds every driver of the stage, both bootstraps and the output drivers of pigrail_phase. pigrail_limcomp reads VLIM through pigrail_limit (a res_high_po divider with a capacitive top) against VREF every cycle, and its latch holds a 10 um PMOS from VIN on for the next cycle when VLIM is below 1.76 V, into 600 pF of MOS decap. Below 1.76 V of input VLIM follows VIN, less the pass device's drop (about 40 mV at full load by hand estimate). SA1's capacitor has its bottom plate lifted to VOUT by the boosted gate itself. SB2 and SB5 share one capacitor that rides on C3 bottom. SA2 and SA3 are driven between VOUT and VLIM. The output carries 1.2 nF of nfet_01v8 decap, beside the array and never under it, and the input 0.1 nF. The drivers are scaled with the switches' gates.
 
@@ -155,30 +155,30 @@ The comparator's kick leaves a mean current in its inputs. In a 2.6 us run at tt
 
 ## Cost
 
-The clean-clone run of `.ci/run` at commit d71e92b (empty HOME, 8 cores, extracted core) took 1:08:06 of wall time and 22,204 s (370 minutes) of user CPU under `/usr/bin/time -v`; the runs of 3a5c235 and 7301044 took 385 and 350 minutes. That is against 432 minutes at commit 58031fe and the 180 that CI must stay within on a 2-core machine, so `ci_cost` stays open in `signoff/pending`. Every run uses the KLU solver, which gives the same timepoints and figures at about 0.73 of the CPU, and each startup condition runs once; looser time-step control, device bypass and Gear integration moved the figures and were not taken (note "Simulator settings and the cost of CI"). The benches added in this version (idle, power-up, limiter, limoffset) cost about 30 CPU-minutes of it.
+The clean-clone run of `.ci/run` at commit f11c036 (empty HOME, the shared lock beside the clone, 8 cores, extracted core) took 1:03:06 of wall time and 21,773 s (363 minutes) of user CPU under `/usr/bin/time -v`. The clean-clone run of 605d0d9, with nothing beside the clone, took 328 minutes, and the runs of d71e92b, 3a5c235 and 7301044 took 370, 385 and 350 minutes. That is against 432 minutes at commit 58031fe and the 180 that CI must stay within on a 2-core machine, so `ci_cost` stays open in `signoff/pending`. Every run uses the KLU solver, which gives the same timepoints and figures at about 0.73 of the CPU, and each startup condition runs once; looser time-step control, device bypass and Gear integration moved the figures and were not taken (note "Simulator settings and the cost of CI"). The idle, power-up, limiter and limoffset benches cost 27 CPU-minutes of the run of f11c036.
 
-Each bench's runs, simulated microseconds and CPU-minutes in the run of d71e92b, from `python3 -m pigrail.cost build/signoff/pigrail/spec build/signoff/pigrail_core/spec` (a deck's time is the span from the deck that signoff writes to the end of its log, one single-threaded ngspice each, eight at a time; a trim sample gives its own CPU). The table's total is below the run's user CPU by the tests, synthesis, sizing, layout, extraction and matching, about 18 minutes:
+Each bench's runs, simulated microseconds and CPU-minutes in the run of f11c036, from `python3 -m pigrail.cost build/signoff/pigrail/spec build/signoff/pigrail_core/spec` (a deck's time is the span from the deck that signoff writes to the end of its log, one single-threaded ngspice each, eight at a time; a trim sample gives its own CPU). The table's total is below the run's user CPU by the tests, synthesis, sizing, layout, extraction and matching, about 21 minutes:
 
 | bench | runs | simulated us | CPU-minutes |
 |---|---|---|---|
-| pigrail: trim | 16 | 78.6 | 113.1 |
-| pigrail: startup | 7 | 24.5 | 47.2 |
-| pigrail: steady | 8 | 24.0 | 43.1 |
-| pigrail: psrr | 4 | 17.6 | 29.9 |
-| pigrail_core: core_rout | 4 | 6.0 | 28.7 |
-| pigrail: restart | 6 | 13.2 | 22.2 |
-| pigrail: loadstep | 4 | 12.4 | 16.3 |
-| pigrail: collapse | 4 | 5.6 | 11.0 |
-| pigrail: idle | 3 | 4.8 | 8.1 |
-| pigrail: powerup_slow | 2 | 7.2 | 7.6 |
-| pigrail: limoffset | 16 | 97.6 | 7.4 |
-| pigrail: offset | 16 | 97.6 | 5.9 |
+| pigrail: trim | 16 | 78.6 | 112.1 |
+| pigrail: steady | 8 | 24.0 | 42.3 |
+| pigrail: startup | 7 | 24.5 | 39.4 |
+| pigrail: psrr | 4 | 17.6 | 35.7 |
+| pigrail_core: core_rout | 4 | 6.0 | 25.8 |
+| pigrail: loadstep | 4 | 12.4 | 19.9 |
+| pigrail: restart | 6 | 13.2 | 19.3 |
+| pigrail: collapse | 4 | 5.6 | 9.3 |
+| pigrail: limoffset | 16 | 97.6 | 7.5 |
+| pigrail: powerup_slow | 2 | 7.2 | 7.1 |
+| pigrail: idle | 3 | 4.8 | 6.3 |
+| pigrail: offset | 16 | 97.6 | 5.8 |
 | pigrail: powerup_fast | 2 | 3.2 | 4.3 |
-| pigrail: noload | 1 | 2.0 | 2.5 |
-| pigrail: limiter | 4 | 4.0 | 2.4 |
-| pigrail: phase | 4 | 0.7 | 1.5 |
-| pigrail: rout | 1 | 1.5 | 0.8 |
-| all | 102 | 400.5 | 351.9 |
+| pigrail: noload | 1 | 2.0 | 2.7 |
+| pigrail: limiter | 4 | 4.0 | 2.1 |
+| pigrail: phase | 4 | 0.7 | 1.4 |
+| pigrail: rout | 1 | 1.5 | 0.6 |
+| all | 102 | 400.5 | 341.6 |
 
 The trim samples are about a third of the whole; the steady bench's efficiency row at 1.8 V repeats its tt run (eight runs, seven conditions), since the locked rows ask for both. A deck's CPU varies by some 10 to 20 % between runs with the machine's load (trim 134.5 CPU-minutes in the run of 3a5c235).
 
